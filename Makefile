@@ -5,9 +5,11 @@ export PDK_ROOT PDK
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim test pattern clean
+.PHONY: all netlists cosim layout test pattern clean
 
-all: netlists cosim
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+all: netlists cosim layout
 
 cosim: build/rtl/sequencer.vvp
 
@@ -25,6 +27,17 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
+
+# Each drawn cell is typed out by its Magic script, run in build/layout so the
+# script writes CELL.gds there.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	  ../../$< </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $*.gds"; cat build/layout/$*.log; exit 1; }
 
 # The main job: the 16-level CDS pattern at typical, at both gains
 pattern: all

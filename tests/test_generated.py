@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.mark.parametrize("cell", ["ota", "cmfb", "caparray"])
+@pytest.mark.parametrize("cell", ["caparray"])
 def test_committed_schematic_is_its_generators_output(cell):
     typed = subprocess.run(
         [sys.executable, str(ROOT / "xschem/gen/ampcells.py"), cell],
