@@ -5,7 +5,7 @@ export PDK_ROOT PDK
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout test pattern clean
+.PHONY: all netlists cosim layout test pattern crossings clean
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
@@ -43,6 +43,19 @@ build/layout/%.gds: layout/%.tcl
 pattern: all
 	signoff sim signoff/dartcol.toml cds_g1 --corner tt
 	signoff sim signoff/dartcol.toml cds_g4 --corner tt
+
+# The crossings of the specification's ranges that CI does not run, once, outside CI. Each
+# block's shortest bench runs at every crossing, and signoff's own table of the run is kept in
+# doc/crossings/ whatever it says, failures too.
+CROSSING_BENCHES := ota_ac loop_ac cmfb_ac startup switches headroom settle cds_g1 cds_g4
+CROSSING_CORNERS := ff_hot_low,ss_hot_high,ss_passive_low,ff_passive_high
+
+crossings: all
+	@mkdir -p doc/crossings
+	-signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --out build/crossings >build/crossings.log 2>&1
+	cp build/crossings.log doc/crossings/run.log
+	cp build/crossings/spec/table.md doc/crossings/table.md
 
 # The test command: our own tests, then signoff on every configuration, then what stays open
 test: all

@@ -23,7 +23,8 @@ vsupply vdd 0 {vdd}
 
 * One column loads the bias lines here. In the slice four columns share them,
 * which adds gate load on each line and can only lower its noise.
-xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vocm bias
+xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+xvocmbuf vdd 0 vtap pb nb vocm vocmbuf
 
 * pixel with its row selected, reset and transfer off
 vrs rs_source 0 {vdd}
@@ -89,11 +90,11 @@ set column_nfet = ( xpixel.xm1 xload.xm1 xrsdrv.xm2 xrsdrv.xm4 )
 set column_nlvt = ( xpixel.xm2 xpixel.xm3 xpixel.xm4 xwire.xrs1 xwire.xrs2 xwire.xrs3 xwire.xrs4 )
 set column_pfet = ( xrsdrv.xm1 xrsdrv.xm3 )
 set column_res = ( xwire.rw1 xwire.rw2 xwire.rw3 xwire.rw4 )
-set bias_nfet = ( xm1 xm2 xm6 xm7 xm11 xm13 xm15 xm17 xm20 xm22 xm24 xm43 xm44 xm60 xm61 xm63 )
-set bias_pfet = ( xm3 xm4 xm5 xm8 xm10 xm12 xm14 xm16 xm18 xm21 xm23 xm42 xm49 xm62 )
-set bias_nlvt = ( xm30 xm32 xm34 xm50 xm51 )
-set bias_plvt = ( xm31 xm33 xm35 xm40 xm41 )
-set bias_res = ( xr1 xr2 xr3 xr4 xr5 xr10 xr11 xr12 xr13 xr14 xr15 xr16 xr17 xr18 )
+set bias_nfet = ( xbias.xm1 xbias.xm2 xbias.xm6 xbias.xm7 xbias.xm11 xbias.xm13 xbias.xm15 xbias.xm17 xbias.xm20 xbias.xm22 xvocmbuf.xm24 xvocmbuf.xm43 xvocmbuf.xm44 xbias.xm60 xbias.xm61 xbias.xm63 )
+set bias_pfet = ( xbias.xm3 xbias.xm4 xbias.xm5 xbias.xm8 xbias.xm10 xbias.xm12 xbias.xm14 xbias.xm16 xvocmbuf.xm18 xbias.xm21 xbias.xm23 xvocmbuf.xm42 xbias.xm49 xbias.xm62 )
+set bias_nlvt = ( xvocmbuf.xm30 xvocmbuf.xm32 xvocmbuf.xm34 xbias.xm50 xbias.xm51 )
+set bias_plvt = ( xvocmbuf.xm31 xvocmbuf.xm33 xvocmbuf.xm35 xvocmbuf.xm40 xvocmbuf.xm41 )
+set bias_res = ( xbias.xr1 xbias.xr2 xbias.xr3 xbias.xr4 xbias.xr5 xbias.xr10 xbias.xr11 xbias.xr12 xbias.xr13 xbias.xr14 xbias.xr15 xbias.xr16 xbias.xr17 xbias.xr18 )
 set adc_nlvt = ( xamp.xshsa.xm1 xamp.xshsb.xm1 )
 set adc_plvt = ( xamp.xshsa.xm2 xamp.xshsb.xm2 )
 
@@ -138,19 +139,19 @@ foreach dev $column_res
 end
 let bias = 0 * onoise_total
 foreach dev $bias_nfet
-  let bias = bias + "onoise_total.m.xbias.{$dev}.msky130_fd_pr__nfet_01v8"^2
+  let bias = bias + "onoise_total.m.{$dev}.msky130_fd_pr__nfet_01v8"^2
 end
 foreach dev $bias_pfet
-  let bias = bias + "onoise_total.m.xbias.{$dev}.msky130_fd_pr__pfet_01v8"^2
+  let bias = bias + "onoise_total.m.{$dev}.msky130_fd_pr__pfet_01v8"^2
 end
 foreach dev $bias_nlvt
-  let bias = bias + "onoise_total.m.xbias.{$dev}.msky130_fd_pr__nfet_01v8_lvt"^2
+  let bias = bias + "onoise_total.m.{$dev}.msky130_fd_pr__nfet_01v8_lvt"^2
 end
 foreach dev $bias_plvt
-  let bias = bias + "onoise_total.m.xbias.{$dev}.msky130_fd_pr__pfet_01v8_lvt"^2
+  let bias = bias + "onoise_total.m.{$dev}.msky130_fd_pr__pfet_01v8_lvt"^2
 end
 foreach dev $bias_res
-  let bias = bias + "onoise_total_r.xbias.{$dev}.rbody"^2 + "onoise_total_r.xbias.{$dev}.rhead"^2
+  let bias = bias + "onoise_total_r.{$dev}.rbody"^2 + "onoise_total_r.{$dev}.rhead"^2
 end
 let reference = onoise_total_rref^2
 let amplifier = onoise_total^2 - column - bias - reference
@@ -194,19 +195,19 @@ foreach dev $column_res
 end
 let bias = 0 * onoise_total
 foreach dev $bias_nfet
-  let bias = bias + "onoise_total.m.xbias.{$dev}.msky130_fd_pr__nfet_01v8"^2
+  let bias = bias + "onoise_total.m.{$dev}.msky130_fd_pr__nfet_01v8"^2
 end
 foreach dev $bias_pfet
-  let bias = bias + "onoise_total.m.xbias.{$dev}.msky130_fd_pr__pfet_01v8"^2
+  let bias = bias + "onoise_total.m.{$dev}.msky130_fd_pr__pfet_01v8"^2
 end
 foreach dev $bias_nlvt
-  let bias = bias + "onoise_total.m.xbias.{$dev}.msky130_fd_pr__nfet_01v8_lvt"^2
+  let bias = bias + "onoise_total.m.{$dev}.msky130_fd_pr__nfet_01v8_lvt"^2
 end
 foreach dev $bias_plvt
-  let bias = bias + "onoise_total.m.xbias.{$dev}.msky130_fd_pr__pfet_01v8_lvt"^2
+  let bias = bias + "onoise_total.m.{$dev}.msky130_fd_pr__pfet_01v8_lvt"^2
 end
 foreach dev $bias_res
-  let bias = bias + "onoise_total_r.xbias.{$dev}.rbody"^2 + "onoise_total_r.xbias.{$dev}.rhead"^2
+  let bias = bias + "onoise_total_r.{$dev}.rbody"^2 + "onoise_total_r.{$dev}.rhead"^2
 end
 let adc = 0 * onoise_total
 foreach dev $adc_nlvt

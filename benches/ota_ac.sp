@@ -2,7 +2,8 @@ Dartcol ota_ac: OTA open-loop gain with CMFB and amplify-phase loads
 .include $ROOT/spice/colamp.spice
 
 vsup vdd 0 {vdd}
-xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vocm bias
+xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+xvocmbuf vdd 0 vtap pb nb vocm vocmbuf
 
 * gain 4 amplify phase with the ADC capacitors connected
 vshr shr 0 0

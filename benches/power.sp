@@ -5,8 +5,26 @@ vgain gain_source 0 {vdd}
 vlight light 0 0.34
 
 .control
+* Each block's share is the current of its devices that hang on vdd. The drivers
+* and the CMFB are what is left of the supply current.
+set bias_pfet = ( xbias.xm3 xbias.xm4 xbias.xm8 xbias.xm10 xbias.xm12 xbias.xm14 xbias.xm16 xbias.xm21 xbias.xm49 xvocmbuf.xm42 xvocmbuf.xm18 )
+set bias_nlvt = ( xvocmbuf.xm32 xvocmbuf.xm34 )
+set bias_res = ( xbias.xr3 xbias.xr10 )
+set ota_pfet = ( xamp.xcore.xota.xm1 xamp.xcore.xota.xm4 xamp.xcore.xota.xm5 )
+
 save i(vsupply) v(vdd) v(rs)
+foreach dev $bias_pfet $ota_pfet
+  save @m.xcolumn.{$dev}.msky130_fd_pr__pfet_01v8[id]
+end
+foreach dev $bias_nlvt
+  save @m.xcolumn.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id]
+end
+foreach dev $bias_res
+  save @r.xcolumn.{$dev}.rbody[i]
+end
+save @m.xcolumn.xpixel.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 0.1n 5.0u 0 0.2n
+
 meas tran power_vdd find v(vdd) at=1u
 let half = power_vdd / 2
 let power_from = -1
@@ -19,6 +37,31 @@ else
   meas tran power_current avg i(vsupply) from=$&power_from to=$&power_to
   let p_uw = -1e6 * power_current * power_vdd
   print p_uw
+
+  * split by block
+  let i_bias = 0 * time
+  foreach dev $bias_pfet
+    let i_bias = i_bias + abs(@m.xcolumn.{$dev}.msky130_fd_pr__pfet_01v8[id])
+  end
+  foreach dev $bias_nlvt
+    let i_bias = i_bias + abs(@m.xcolumn.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id])
+  end
+  foreach dev $bias_res
+    let i_bias = i_bias + abs(@r.xcolumn.{$dev}.rbody[i])
+  end
+  let i_ota = 0 * time
+  foreach dev $ota_pfet
+    let i_ota = i_ota + abs(@m.xcolumn.{$dev}.msky130_fd_pr__pfet_01v8[id])
+  end
+  let i_load = abs(@m.xcolumn.xpixel.xm3.msky130_fd_pr__nfet_01v8_lvt[id])
+  meas tran power_bias avg i_bias from=$&power_from to=$&power_to
+  meas tran power_ota avg i_ota from=$&power_from to=$&power_to
+  meas tran power_load avg i_load from=$&power_from to=$&power_to
+  let p_bias_uw = 1e6 * power_bias * power_vdd
+  let p_ota_uw = 1e6 * power_ota * power_vdd
+  let p_load_uw = 1e6 * power_load * power_vdd
+  let p_drivers_uw = p_uw - p_bias_uw - p_ota_uw - p_load_uw
+  print p_bias_uw p_ota_uw p_load_uw p_drivers_uw
 end
 .endc
 .end

@@ -7,7 +7,8 @@ Vsup vsup 0 pwl(0 {v0} {tramp} {vdd})
 Rsup vsup vdd 1
 Vss vss 0 0
 
-Xdut vdd vss vbp vbpc vbn vbnc vbcm vbcol vocm bias
+Xdut vdd vss vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+Xvocmbuf vdd vss vtap pb nb vocm vocmbuf
 
 * OTA tail at its node, about 0.78 vdd
 Etail tail_bias vss vdd vss 0.78

@@ -1,7 +1,8 @@
 * Dartcol column: bias, pixel with its drivers, column load and column amplifier
 .subckt dartcol vdd vss pd vref rs rst tx shr cfr gsel shs cm1 cm2 outp outn col
 
-xbias vdd vss vbp vbpc vbn vbnc vbcm vbcol vocm bias
+xbias vdd vss vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+xvocmbuf vdd vss vtap pb nb vocm vocmbuf
 
 * row lines
 xrsdrv vdd vss rs rs_line rs_lineb phasedrv

@@ -18,7 +18,9 @@ C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=vbn}
 C {devices/opin.sym} -400 -250 0 0 {name=p6 lab=vbnc}
 C {devices/opin.sym} -400 -220 0 0 {name=p7 lab=vbcm}
 C {devices/opin.sym} -400 -190 0 0 {name=p8 lab=vbcol}
-C {devices/opin.sym} -400 -160 0 0 {name=p9 lab=vocm}
+C {devices/opin.sym} -400 -160 0 0 {name=p9 lab=vtap}
+C {devices/opin.sym} -400 -130 0 0 {name=p10 lab=pb}
+C {devices/opin.sym} -400 -100 0 0 {name=p11 lab=nb}
 
 T {reference core} -20 -330 0 0 0.3 0.3 {}
 T {4 uA a branch at tt. K = 4 and
@@ -186,15 +188,19 @@ C {devices/lab_pin.sym} 870 -70 0 1 {name=l34 lab=nb}
 C {devices/lab_pin.sym} 870 -100 0 1 {name=l35 lab=vss}
 
 T {NMOS lines} 1080 -330 0 0 0.3 0.3 {}
-T {vbn: 20 uA in two 5 um fingers at L = 1
-(2 uA/um), the sinks' finger. vbcm: 10 uA
-in two 2.5 um fingers, the CMFB sinks'
-finger. M60 and M61 on vbnc hold the diode
-drains at the folding node's voltage.
-Two fingers each because the kit scales
-its corner Vt shift with total W, so a
-single-finger diode ran 1 to 2 % off its
-25 um users at ss and ff.
+T {vbn: 10 uA in one 5 um finger at L = 1
+(2 uA/um), the sinks' finger, 1:5 to the
+sinks. vbcm: 10 uA in two 2.5 um fingers,
+the CMFB sinks' finger. M60 and M61 on vbnc
+hold the diode drains at the folding node's
+voltage. M20 is two fingers, so vbp gets
+20 uA. The kit's corner Vt shift depends on
+the device's width, so a single-finger vbcm
+diode or M20 moves the OTA's current balance
+at ss and ff by 0.3 uA each. The balance
+holds within 0.64 uA at every corner and
+crossing only with these two left at two
+fingers.
 vbcol: 5 uA in one 8 um finger at L = 2
 (0.625 uA/um), as in colload, 4 uA from
 M14 and 1 uA through M50.
@@ -204,8 +210,8 @@ so the sink below a cascode sits near
 over corners.} 1100 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=M10
 L=2
-W=40
-nf=20
+W=20
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,8 +228,8 @@ C {devices/lab_pin.sym} 1120 -230 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l39 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M11
 L=1
-W=10
-nf=2
+W=5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -240,8 +246,8 @@ C {devices/lab_pin.sym} 1120 30 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l43 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=M60
 L=1
-W=20
-nf=4
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -571,7 +577,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2750 -110 0 0 {name=l102 lab=d4}
-C {devices/lab_pin.sym} 2750 -50 0 0 {name=l103 lab=vd}
+C {devices/lab_pin.sym} 2750 -50 0 0 {name=l103 lab=vtap}
 C {devices/lab_pin.sym} 2730 -80 0 0 {name=l104 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2750 0 0 0 {name=R15
 W=0.35
@@ -579,7 +585,7 @@ L=107
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2750 -30 0 0 {name=l105 lab=vd}
+C {devices/lab_pin.sym} 2750 -30 0 0 {name=l105 lab=vtap}
 C {devices/lab_pin.sym} 2750 30 0 0 {name=l106 lab=d6}
 C {devices/lab_pin.sym} 2730 0 0 0 {name=l107 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2750 80 0 0 {name=R16
@@ -615,294 +621,10 @@ L=15
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 -30 0 0 {name=l117 lab=vd}
+C {devices/lab_pin.sym} 2900 -30 0 0 {name=l117 lab=vtap}
 C {devices/lab_pin.sym} 2900 30 0 0 {name=l118 lab=vss}
 T {tap filter,
 bottom plate on vss} 2920 40 0 0 0.2 0.2 {}
-
-T {vocm loop amplifier} 3050 -420 0 0 0.3 0.3 {}
-T {1 uA, lvt pair in its own well. The
-loop holds the replica output vq on the
-tap, so CLM in the output pair leaves
-no offset. M43, M44 are long and narrow
-so a1 sits near vr and the pair sees
-equal drain voltages. C3 makes vr the
-dominant pole of the loop.} 3050 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -300 0 0 {name=M42
-L=2
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3180 -300 0 0 {name=l119 lab=pb}
-C {devices/lab_pin.sym} 3220 -270 0 1 {name=l120 lab=ta}
-C {devices/lab_pin.sym} 3220 -330 0 1 {name=l121 lab=vdd}
-C {devices/lab_pin.sym} 3220 -300 0 1 {name=l122 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -150 0 0 {name=M40
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3080 -150 0 0 {name=l123 lab=vd}
-C {devices/lab_pin.sym} 3120 -120 0 1 {name=l124 lab=a1}
-C {devices/lab_pin.sym} 3120 -180 0 1 {name=l125 lab=ta}
-C {devices/lab_pin.sym} 3120 -150 0 1 {name=l126 lab=ta}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3350 -150 0 0 {name=M41
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3330 -150 0 0 {name=l127 lab=vq}
-C {devices/lab_pin.sym} 3370 -120 0 1 {name=l128 lab=vr}
-C {devices/lab_pin.sym} 3370 -180 0 1 {name=l129 lab=ta}
-C {devices/lab_pin.sym} 3370 -150 0 1 {name=l130 lab=ta}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 0 0 0 {name=M43
-L=3
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3080 0 0 0 {name=l131 lab=a1}
-C {devices/lab_pin.sym} 3120 -30 0 1 {name=l132 lab=a1}
-C {devices/lab_pin.sym} 3120 30 0 1 {name=l133 lab=vss}
-C {devices/lab_pin.sym} 3120 0 0 1 {name=l134 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3350 0 0 0 {name=M44
-L=3
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3330 0 0 0 {name=l135 lab=a1}
-C {devices/lab_pin.sym} 3370 -30 0 1 {name=l136 lab=vr}
-C {devices/lab_pin.sym} 3370 30 0 1 {name=l137 lab=vss}
-C {devices/lab_pin.sym} 3370 0 0 1 {name=l138 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 0 0 0 {name=C3
-W=30
-L=30
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X}
-C {devices/lab_pin.sym} 3500 -30 0 0 {name=l139 lab=vr}
-C {devices/lab_pin.sym} 3500 30 0 0 {name=l140 lab=vss}
-
-T {vocm class-AB follower} 3680 -420 0 0 0.3 0.3 {}
-T {M30 and M31 put a 1 uA battery between gn and gp, centred on vr.
-M32 and M33 copy it six times (8 uA at tt) and can source or sink
-far more when a precharged Cf lands on vocm. M34 and M35 are a
-one-unit replica at the same drain voltages, which the loop senses.
-C4 and C5 hold gn and gp against the gate coupling of M32 and M33
-during a kick. C2 is kept small because vocm recovers faster with
-less of its own capacitance.} 3700 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 -300 0 0 {name=M18
-L=2
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3680 -300 0 0 {name=l141 lab=pb}
-C {devices/lab_pin.sym} 3720 -270 0 1 {name=l142 lab=gn}
-C {devices/lab_pin.sym} 3720 -330 0 1 {name=l143 lab=vdd}
-C {devices/lab_pin.sym} 3720 -300 0 1 {name=l144 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 -150 0 0 {name=M30
-L=0.5
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3680 -150 0 0 {name=l145 lab=gn}
-C {devices/lab_pin.sym} 3720 -180 0 1 {name=l146 lab=gn}
-C {devices/lab_pin.sym} 3720 -120 0 1 {name=l147 lab=vr}
-C {devices/lab_pin.sym} 3720 -150 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=M31
-L=0.5
-W=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3680 0 0 0 {name=l149 lab=gp}
-C {devices/lab_pin.sym} 3720 30 0 1 {name=l150 lab=gp}
-C {devices/lab_pin.sym} 3720 -30 0 1 {name=l151 lab=vr}
-C {devices/lab_pin.sym} 3720 0 0 1 {name=l152 lab=vr}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 150 0 0 {name=M24
-L=2
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3680 150 0 0 {name=l153 lab=nb}
-C {devices/lab_pin.sym} 3720 120 0 1 {name=l154 lab=gp}
-C {devices/lab_pin.sym} 3720 180 0 1 {name=l155 lab=vss}
-C {devices/lab_pin.sym} 3720 150 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 -150 0 0 {name=C4
-W=22
-L=22
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X}
-C {devices/lab_pin.sym} 3900 -180 0 0 {name=l157 lab=gn}
-C {devices/lab_pin.sym} 3900 -120 0 0 {name=l158 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 50 0 0 {name=C5
-W=22
-L=22
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X}
-C {devices/lab_pin.sym} 3900 20 0 0 {name=l159 lab=gp}
-C {devices/lab_pin.sym} 3900 80 0 0 {name=l160 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4100 -150 0 0 {name=M32
-L=0.5
-W=48
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4080 -150 0 0 {name=l161 lab=gn}
-C {devices/lab_pin.sym} 4120 -180 0 1 {name=l162 lab=vdd}
-C {devices/lab_pin.sym} 4120 -120 0 1 {name=l163 lab=vocm}
-C {devices/lab_pin.sym} 4120 -150 0 1 {name=l164 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 0 0 0 {name=M33
-L=0.5
-W=96
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4080 0 0 0 {name=l165 lab=gp}
-C {devices/lab_pin.sym} 4120 30 0 1 {name=l166 lab=vss}
-C {devices/lab_pin.sym} 4120 -30 0 1 {name=l167 lab=vocm}
-C {devices/lab_pin.sym} 4120 0 0 1 {name=l168 lab=vocm}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 0 0 0 {name=C2
-W=10
-L=10
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X}
-C {devices/lab_pin.sym} 4300 -30 0 0 {name=l169 lab=vocm}
-C {devices/lab_pin.sym} 4300 30 0 0 {name=l170 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4500 -150 0 0 {name=M34
-L=0.5
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4480 -150 0 0 {name=l171 lab=gn}
-C {devices/lab_pin.sym} 4520 -180 0 1 {name=l172 lab=vdd}
-C {devices/lab_pin.sym} 4520 -120 0 1 {name=l173 lab=vq}
-C {devices/lab_pin.sym} 4520 -150 0 1 {name=l174 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 0 0 0 {name=M35
-L=0.5
-W=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4480 0 0 0 {name=l175 lab=gp}
-C {devices/lab_pin.sym} 4520 30 0 1 {name=l176 lab=vss}
-C {devices/lab_pin.sym} 4520 -30 0 1 {name=l177 lab=vq}
-C {devices/lab_pin.sym} 4520 0 0 1 {name=l178 lab=vq}
 
 T {wire estimates} -20 420 0 0 0.3 0.3 {}
 T {Gate lines that run the length of the block, and
@@ -947,21 +669,6 @@ m=1
 value=10f}
 C {devices/lab_pin.sym} 840 570 0 0 {name=l193 lab=vbpc}
 C {devices/lab_pin.sym} 840 630 0 0 {name=l194 lab=vss}
-C {devices/capa.sym} 960 600 0 0 {name=cw9
-m=1
-value=20f}
-C {devices/lab_pin.sym} 960 570 0 0 {name=l195 lab=vocm}
-C {devices/lab_pin.sym} 960 630 0 0 {name=l196 lab=vss}
-C {devices/capa.sym} 1080 600 0 0 {name=cw10
-m=1
-value=10f}
-C {devices/lab_pin.sym} 1080 570 0 0 {name=l197 lab=gn}
-C {devices/lab_pin.sym} 1080 630 0 0 {name=l198 lab=vss}
-C {devices/capa.sym} 1200 600 0 0 {name=cw11
-m=1
-value=10f}
-C {devices/lab_pin.sym} 1200 570 0 0 {name=l199 lab=gp}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=l200 lab=vss}
 
 T {line filters} 1080 780 0 0 0.3 0.3 {}
 T {Low-pass filters between the output diodes and the lines that
