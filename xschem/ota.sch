@@ -256,19 +256,3 @@ C {devices/lab_pin.sym} 1230 50 0 0 {name=l49 lab=vcmfb}
 C {devices/lab_pin.sym} 1270 20 0 1 {name=l50 lab=foldn}
 C {devices/lab_pin.sym} 1270 80 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1270 50 0 1 {name=l52 lab=vss}
-T {wire estimates} 1400 -190 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1400 -100 0 0 {name=cwfoldp value=10f m=1}
-C {devices/lab_pin.sym} 1400 -130 0 0 {name=l53 lab=foldp}
-C {devices/lab_pin.sym} 1400 -70 0 0 {name=l54 lab=vss}
-C {devices/capa.sym} 1480 -100 0 0 {name=cwfoldn value=10f m=1}
-C {devices/lab_pin.sym} 1480 -130 0 0 {name=l55 lab=foldn}
-C {devices/lab_pin.sym} 1480 -70 0 0 {name=l56 lab=vss}
-C {devices/capa.sym} 1560 -100 0 0 {name=cwtail value=10f m=1}
-C {devices/lab_pin.sym} 1560 -130 0 0 {name=l57 lab=tail}
-C {devices/lab_pin.sym} 1560 -70 0 0 {name=l58 lab=vss}
-C {devices/capa.sym} 1640 -100 0 0 {name=cwoutp value=20f m=1}
-C {devices/lab_pin.sym} 1640 -130 0 0 {name=l59 lab=outp}
-C {devices/lab_pin.sym} 1640 -70 0 0 {name=l60 lab=vss}
-C {devices/capa.sym} 1720 -100 0 0 {name=cwoutn value=20f m=1}
-C {devices/lab_pin.sym} 1720 -130 0 0 {name=l61 lab=outn}
-C {devices/lab_pin.sym} 1720 -70 0 0 {name=l62 lab=vss}
