@@ -327,7 +327,8 @@ foreach net $right_trunks {
     incr k
 }
 
-# Buses, gates and dummies of each row
+# Buses, gates and dummies of each row. The two sides of a differential pair
+# never get neighbouring buses, to keep the coupling between them small.
 proc buses {name nets} {
     global rows
     set row [dict get $rows $name]
@@ -342,28 +343,28 @@ proc buses {name nets} {
     }
 }
 
-buses p1 {vdd srcp srcn tail}
+buses p1 {srcp vdd srcn tail}
 gate_bar p1 vbp top
 tie_dummies p1
 
-buses p2 {srcp srcn outp outn vdd}
+buses p2 {srcp outp vdd outn srcn}
 gate_bar p2 vbpc top
 tie_dummies p2
 
-buses p3 {tail foldp foldn}
+buses p3 {foldp tail foldn}
 gate_bar p3 inp top
 gate_bar p3 inn bottom
 tie_dummies p3
 
-buses n1 {outp outn foldp foldn vss}
+buses n1 {outp foldp vss foldn outn}
 gate_bar n1 vbnc top
 tie_dummies n1
 
-buses n2 {foldp foldn vss}
+buses n2 {foldp vss foldn}
 gate_bar n2 vbn top
 tie_dummies n2
 
-buses n3 {foldp foldn vss}
+buses n3 {foldp vss foldn}
 gate_bar n3 vcmfb top
 tie_dummies n3
 
