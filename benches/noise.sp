@@ -69,6 +69,19 @@ lhsa inn otap 1G
 lhsb inp otan 1G
 lhcm vcmfb vbcm 1G
 
+* Replicas of one capacitor unit and of the OTA's inn device, biased by copies of the
+* OTA's nodes, for the summing-node ratio. The drawn cells' extracted devices have no
+* names to probe. The copies are ideal, so the replica's noise reaches no circuit node.
+xunit unit_top 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+vunit unit_top 0 0
+einput_gate input_gate 0 inn 0 1
+einput_source input_source 0 xamp.xota.tail 0 1
+einput_drain input_drain 0 xamp.xota.foldp 0 1
+xinput input_drain input_gate input_source input_source sky130_fd_pr__pfet_01v8_lvt L=0.35 W=160 nf=16
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+
 * The charge that shr freezes on each summing node, referred to the column
 * through Cin: the column minus ratio = (Cin + Cf + Cp)/Cin times the summing
 * node, plus Cf/Cin times the Cf plate. This source only reads its nodes.
@@ -114,8 +127,8 @@ let holds[2] = abs(i(lhsa))
 let holds[3] = abs(i(lhsb))
 let holds[4] = abs(i(lhcm))
 let hold_reset = vecmax(holds)
-let cu = @c.xamp.xcap.xcina1.c1[capacitance]
-let cp = @m.xamp.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[cgg] + 15f
+let cu = @c.xunit.c1[capacitance]
+let cp = @m.xinput.msky130_fd_pr__pfet_01v8_lvt[cgg] + 15f
 let ratio_value = (5 * cu + cp) / (4 * cu)
 set hold_reset = "$&hold_reset"
 set ratio_value = "$&ratio_value"

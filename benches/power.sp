@@ -5,15 +5,20 @@ vgain gain_source 0 {vdd}
 vlight light 0 0.34
 
 .control
-* Each block's share is the current of its devices that hang on vdd. The drivers
-* and the CMFB are what is left of the supply current.
+* Each block's share is the current of its devices that hang on vdd. The OTA is drawn, and its
+* extracted devices have no names to probe, so the OTA and the CMFB (which draws no DC) are what
+* is left of the supply current.
 set bias_pfet = ( xbias.xm3 xbias.xm4 xbias.xm8 xbias.xm10 xbias.xm12 xbias.xm14 xbias.xm16 xbias.xm21 xbias.xm49 xvocmbuf.xm42 xvocmbuf.xm18 )
 set bias_nlvt = ( xvocmbuf.xm32 xvocmbuf.xm34 )
 set bias_res = ( xbias.xr3 xbias.xr10 )
-set ota_pfet = ( xamp.xcore.xota.xm1 xamp.xcore.xota.xm4 xamp.xcore.xota.xm5 )
+set driver_cells = ( xamp.xcore.xdshr xamp.xcore.xdcfr xamp.xcore.xdgsa xamp.xcore.xdgsb xamp.xcore.xdshs xamp.xcore.xdcm1 xamp.xcore.xdcm2 xamp.xcore.xdcfd xamp.xcore.xdshd xrsdrv xtxdrv )
+set driver_pfet = ( xrstdrv.xm1 xrstdrv.xm3 )
+foreach cell $driver_cells
+  set driver_pfet = ( $driver_pfet {$cell}.xm1 {$cell}.xm3 )
+end
 
 save i(vsupply) v(vdd) v(rs)
-foreach dev $bias_pfet $ota_pfet
+foreach dev $bias_pfet $driver_pfet
   save @m.xcolumn.{$dev}.msky130_fd_pr__pfet_01v8[id]
 end
 foreach dev $bias_nlvt
@@ -22,6 +27,7 @@ end
 foreach dev $bias_res
   save @r.xcolumn.{$dev}.rbody[i]
 end
+save @m.xcolumn.xrstdrv.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xcolumn.xpixel.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 0.1n 5.0u 0 0.2n
 
@@ -49,19 +55,19 @@ else
   foreach dev $bias_res
     let i_bias = i_bias + abs(@r.xcolumn.{$dev}.rbody[i])
   end
-  let i_ota = 0 * time
-  foreach dev $ota_pfet
-    let i_ota = i_ota + abs(@m.xcolumn.{$dev}.msky130_fd_pr__pfet_01v8[id])
+  let i_drivers = abs(@m.xcolumn.xrstdrv.xm5.msky130_fd_pr__pfet_g5v0d10v5[id])
+  foreach dev $driver_pfet
+    let i_drivers = i_drivers + abs(@m.xcolumn.{$dev}.msky130_fd_pr__pfet_01v8[id])
   end
   let i_load = abs(@m.xcolumn.xpixel.xm3.msky130_fd_pr__nfet_01v8_lvt[id])
   meas tran power_bias avg i_bias from=$&power_from to=$&power_to
-  meas tran power_ota avg i_ota from=$&power_from to=$&power_to
+  meas tran power_drivers avg i_drivers from=$&power_from to=$&power_to
   meas tran power_load avg i_load from=$&power_from to=$&power_to
   let p_bias_uw = 1e6 * power_bias * power_vdd
-  let p_ota_uw = 1e6 * power_ota * power_vdd
   let p_load_uw = 1e6 * power_load * power_vdd
-  let p_drivers_uw = p_uw - p_bias_uw - p_ota_uw - p_load_uw
-  print p_bias_uw p_ota_uw p_load_uw p_drivers_uw
+  let p_drivers_uw = 1e6 * power_drivers * power_vdd
+  let p_ota_cmfb_uw = p_uw - p_bias_uw - p_load_uw - p_drivers_uw
+  print p_bias_uw p_load_uw p_drivers_uw p_ota_cmfb_uw
 end
 .endc
 .end
