@@ -15,4 +15,4 @@ The limit is the OTA's DC current balance. The AC benches hold vcmfb at vbcm and
 
 Each single-finger device moves the balance by 0.2 to 0.4 µA at ss and ff, and only the vbn diode moves it the right way. The fourth variant is kept: the vbn diode is one 5 µm finger at 10 µA (1:5.1 to the sinks), while vbp stays at 20 µA (1:3.5 to the tail and 1:2 to the PMOS sources) and vbcm at 10 µA (1:2.5). At the crossings of the specification's ranges the fifth variant read -0.97 µA at ss with res and cap low (`signoff sim sweeps/crossings.toml ota_ac --corner ss_passive_low`), against -0.64 µA for the fourth, so vbcm could not follow.
 
-The saving is 10 µA. The power bench at tt now reads 443.9 µW, with 126.8 µW in the bias and vocm buffer, 38.1 µW in the column load, 3.1 µW in the drivers and 276.0 µW in the OTA and CMFB (`signoff sim signoff/dartcol.toml power --corner tt`, with the drawn OTA), against 461.1 µW and 144.7 µW before. Read noise at tt went from 265.18 µV to 264.12 µV in the same setting (`signoff sim signoff/dartcol.toml noise --corner tt`). Going further needs diodes that follow their users over corners in a smaller width, for example a cascoded diode whose width matches the users' total and whose length sets the ratio, which is a different mirror and was not tried.
+The saving is 10 µA. The power bench at tt now reads 443.9 µW, with 126.8 µW in the bias and vocm buffer, 38.1 µW in the column load, 3.1 µW in the drivers and 276.0 µW in the OTA and CMFB (`signoff sim signoff/dartcol.toml power --corner tt`, with the drawn OTA), against 461.1 µW and 144.7 µW before. Read noise at tt is 264.12 µV with this bias and the drawn OTA (`signoff sim signoff/dartcol.toml noise --corner tt`), against 265.18 µV before. Going further needs diodes that follow their users over corners in a smaller width, for example a cascoded diode whose width matches the users' total and whose length sets the ratio, which is a different mirror and was not tried.
