@@ -21,6 +21,7 @@ save v(xcolumn.fd) v(xcolumn.xpixel.sf) v(xcolumn.tx_line) v(xcolumn.rst_line)
 + v(xcolumn.rs_line)
 save v(xcolumn.xrstdrv.inb) v(xcolumn.xrstdrv.kick) v(xcolumn.xrstdrv.boot)
 + v(xcolumn.xrstdrv.mid)
+save v(xcolumn.xrsdrv.inb) v(xcolumn.xrsdrv.kick) v(xcolumn.xrsdrv.mid)
 save @m.xcolumn.xload.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcolumn.xamp.xcore.xota.xm1.msky130_fd_pr__pfet_01v8[vds]
 + @m.xcolumn.xamp.xcore.xota.xm1.msky130_fd_pr__pfet_01v8[vdsat]
@@ -51,8 +52,8 @@ meas tran tail_margin_v min tail from=$&trs to=6.66u
 
 * Thin-oxide stress: max(|vgs|, |vgd|), and |vgb| only while the surface
 * under the gate is in accumulation (nfet gate below its body, pfet gate above).
-* Every thin device of the pixel and the reset driver is listed. The reset
-* driver's pass device, precharge device and pull-down cascode are thick oxide (5 V class).
+* Every thin device of the pixel, the reset driver and the row-select driver is listed. The
+* drivers' pass devices, precharge devices and pull-down cascodes are thick oxide (5 V class).
 let vdd_n = v(vdd)
 let fd = v(xcolumn.fd)
 let sf = v(xcolumn.xpixel.sf)
@@ -66,12 +67,16 @@ let inb = v(xcolumn.xrstdrv.inb)
 let kick = v(xcolumn.xrstdrv.kick)
 let boot = v(xcolumn.xrstdrv.boot)
 let mid = v(xcolumn.xrstdrv.mid)
+let sel = v(rs)
+let selb = v(xcolumn.xrsdrv.inb)
+let selkick = v(xcolumn.xrsdrv.kick)
+let selmid = v(xcolumn.xrsdrv.mid)
 let zero = 0 * vdd_n
 
 * gate, drain, source, body and kind (1 for nfet, -1 for pfet)
 let gox = zero
 let dev = 0
-while dev < 9
+while dev < 15
   let kind = 1
   let b = zero
   if dev = 0
@@ -120,6 +125,40 @@ while dev < 9
     let kind = -1
     let g = inb
     let d = kick
+    let s = vdd_n
+    let b = vdd_n
+  end
+  if dev = 9
+    let g = fd
+    let d = zero
+    let s = zero
+  end
+  if dev = 10
+    let g = sel
+    let d = selb
+    let s = zero
+  end
+  if dev = 11
+    let g = selb
+    let d = selkick
+    let s = zero
+  end
+  if dev = 12
+    let g = selb
+    let d = selmid
+    let s = zero
+  end
+  if dev = 13
+    let kind = -1
+    let g = sel
+    let d = selb
+    let s = vdd_n
+    let b = vdd_n
+  end
+  if dev = 14
+    let kind = -1
+    let g = selb
+    let d = selkick
     let s = vdd_n
     let b = vdd_n
   end

@@ -19,6 +19,7 @@ xservo sense_p sense_n light take give shift init lightservo target=0.8 start=0.
 
 .control
 save v(outp) v(outn) v(xcolumn.xamp.otap) v(xcolumn.xamp.otan) v(rs) v(shs) v(xcolumn.tx_line) v(xcolumn.fd) v(vdd) v(light)
++ v(col)
 tran 0.1n 8.95u 0 0.2n
 meas tran settle_vdd find v(vdd) at=1u
 let half = settle_vdd / 2
@@ -46,10 +47,12 @@ print fd_kick_mv
 if settle_trs < 0 or settle_ttx < 0 or settle_tshs < 0 or settle_ttxfall < 0
   echo "settle_error missing edge"
 else
-  echo "settle_marks $&settle_ttx $&settle_tshs $&settle_t85 $&settle_t98"
+  echo "settle_marks $&settle_ttx $&settle_tshs $&settle_t85 $&settle_t98 $&settle_ttxfall"
 end
 let vota = v(xcolumn.xamp.otap) - v(xcolumn.xamp.otan)
 let vadc = v(outp) - v(outn)
-wrdata settle.txt vadc vota
+let column = v(col)
+let diffusion = v(xcolumn.fd)
+wrdata settle.txt vadc vota column diffusion
 .endc
 .end

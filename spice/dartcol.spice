@@ -4,7 +4,7 @@
 xbias vdd vss vbp vbpc vbn vbnc vbcm vbcol vocm bias
 
 * row lines
-xrsdrv vdd vss rs rs_line rs_lineb phasedrv
+xrsdrv vdd vss rs rs_line rsdrv
 xtxdrv vdd vss tx tx_line tx_lineb phasedrv
 xrstdrv vdd vss rst rst_line rstdrv
 

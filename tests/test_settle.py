@@ -109,3 +109,67 @@ def test_missing_files_fail(tmp_path, monkeypatch):
 def test_error_row_fails():
     with pytest.raises(settle.MeasureError):
         settle.read_marks(["settle_error missing edge", "settle_marks 1e-9 2e-9 3e-9 4e-9"])
+
+
+MARKS_WITH_FALL = (T_TX, T_SHS, 850e-9, 980e-9, T_TX + 30e-9)
+
+
+def column_traces(tau, follow, step=-0.2, base=0.9, stop=1000e-9, spacing=0.1e-9):
+    times, column, diffusion = [], [], []
+    for index in range(int(round(stop / spacing)) + 1):
+        time = index * spacing
+        error = 0.0 if time < T_TX else -step * math.exp(-(time - T_TX) / tau)
+        level = base if time < T_TX else base + step + error
+        times.append(time)
+        column.append(level)
+        diffusion.append(1.6 + follow * (level - base - step))
+    return times, column, diffusion
+
+
+def test_column_tau_10ns_gives_69ns():
+    times, column, _ = column_traces(10e-9, 0.1)
+    assert settle.column_settle(times, column, MARKS_WITH_FALL) == pytest.approx(69.08, abs=0.2)
+
+
+def test_column_slower_tau_doubles():
+    times, column, _ = column_traces(20e-9, 0.1)
+    assert settle.column_settle(times, column, MARKS_WITH_FALL) == pytest.approx(138.2, abs=0.3)
+
+
+def test_column_that_never_moves_fails():
+    times = [index * 1e-9 for index in range(1001)]
+    with pytest.raises(settle.MeasureError):
+        settle.column_settle(times, [0.9] * len(times), MARKS_WITH_FALL)
+
+
+def test_follow_ratio_is_read_back():
+    times, column, diffusion = column_traces(20e-9, 0.12)
+    assert settle.follow_ratio(times, column, diffusion, MARKS_WITH_FALL) == pytest.approx(0.12, abs=0.002)
+    times, column, diffusion = column_traces(20e-9, 0.7)
+    assert settle.follow_ratio(times, column, diffusion, MARKS_WITH_FALL) == pytest.approx(0.7, abs=0.005)
+
+
+def test_follow_ratio_keeps_its_sign():
+    times, column, diffusion = column_traces(20e-9, -0.3)
+    assert settle.follow_ratio(times, column, diffusion, MARKS_WITH_FALL) == pytest.approx(-0.3, abs=0.005)
+
+
+def test_follow_ratio_of_a_settled_column_fails():
+    times, column, diffusion = column_traces(0.5e-9, 0.1)
+    with pytest.raises(settle.MeasureError):
+        settle.follow_ratio(times, column, diffusion, MARKS_WITH_FALL)
+
+
+def test_trace_rows_need_all_four_signals():
+    row = "1e-9 0.1 1e-9 0.2 1e-9 0.9 1e-9 1.6"
+    times, adc, ota, column, diffusion = settle.read_traces([row] * 20)
+    assert (adc[0], ota[0], column[0], diffusion[0]) == (0.1, 0.2, 0.9, 1.6)
+    with pytest.raises(settle.MeasureError):
+        settle.read_traces(["1e-9 0.1 1e-9 0.2 1e-9 0.9"] * 20)
+
+
+def test_marks_carry_the_tx_fall():
+    marks = settle.read_marks(["settle_marks 1e-9 2e-9 3e-9 4e-9 1.5e-9"])
+    assert marks == (1e-9, 2e-9, 3e-9, 4e-9, 1.5e-9)
+    with pytest.raises(settle.MeasureError):
+        settle.read_marks(["settle_marks 1e-9 2e-9 3e-9 4e-9"])

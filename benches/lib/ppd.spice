@@ -4,25 +4,21 @@
 * the well is empty and only cempty is left, so the node floats up to the
 * transfer-gate channel.
 *
-* v(light) = 1 V is full scale, a charge of qfull = 3.8 fC per line. The
-* photocurrent flows during the whole line, so step v(light) right after tx
-* falls and every line reads the charge of its own level. What arrives while
-* tx is open passes straight to FD within the same line.
+* v(light) = 1 V is full scale, a charge of qfull per line. The photocurrent
+* flows during the whole line, so step v(light) right after tx falls and
+* every line reads the charge of its own level. What arrives while tx is open
+* passes straight to FD within the same line.
 *
-* qfull was set from five-line transients of pixel4t, rstdrv, colload, colwire
-* and 0.8 pF, with vbcol from a 20 uA diode. Full scale then gives 313 mV of
-* delta-vcol at ss, 1.7 V, -20 C, 314 mV at ss, 1.7 V, 85 C, 548 mV at tt and
-* 457 mV at ff, 1.9 V, -20 C, with the column at least 0.15 V above VDSAT of
-* the load.
+* The well is full at qwell, 1.3 times full scale. Charge beyond it spills
+* into a drain, as a real pinned diode blooms over its barrier, so an
+* overexposed line leaves FD no lower than 1.3 times the full-scale swing
+* and the well still empties completely into it.
 *
-* Caveat: after a full-scale line the node is left 0.1 V short of the channel
-* level at tt, ss 85 C and ff -20 C, and a dark line that follows reads 5 to
-* 6 mV (1 to 1.8 % of full scale) above a dark line after dark. The lag is
-* not yet under the 0.1 % that a pinned diode gives.
+* QFULL_FIGURES
 
 .subckt ppd pd vss light
-+ qfull=3.8f tline=1u cwell=40f cempty=0.5f vpinned=0.2 vsmooth=0.01
-+ vclamp=1.5 gclamp=1m
++ qfull=4.1f tline=1u cwell=40f cempty=0.5f vpinned=0.2 vsmooth=0.01
++ vclamp=1.5 gclamp=1m qwell={1.3 * qfull} gspill=10u vspill=2m
 
 * well capacitance, cwell below the pinning voltage and cempty above it
 cwell pd vss q = 'cempty * v(pd, vss)
@@ -35,5 +31,9 @@ bclamp pd vss i = gclamp * vsmooth * ln(1 + exp((v(pd, vss) - vclamp) / vsmooth)
 
 * photo electrons
 bphoto pd vss i = qfull / tline * max(v(light, vss), 0)
+
+* full well: the spill turns on within a few mV of the level that holds qwell
+bspill vss pd i = gspill * vspill
++ * ln(1 + exp((vpinned - qwell / cwell - v(pd, vss)) / vspill))
 
 .ends ppd

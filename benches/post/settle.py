@@ -8,6 +8,8 @@ BAND = 1e-3
 DRIFT_LIMIT = 0.2e-3
 STEP_TARGET = 0.8
 STEP_TOLERANCE = 0.01
+FOLLOW_DELAY = 5e-9
+FOLLOW_MIN_ERROR = 2e-3
 
 
 class MeasureError(Exception):
@@ -15,13 +17,13 @@ class MeasureError(Exception):
 
 
 def read_marks(lines):
-    """The row 'settle_marks T_TX T_SHS T_FINAL_START T_FINAL_END', seconds."""
+    """The row 'settle_marks T_TX T_SHS T_FINAL_START T_FINAL_END T_TX_FALL', seconds."""
     for line in lines:
         words = line.split()
         if words and words[0] == "settle_error":
             raise MeasureError(line.strip())
         if words and words[0] == "settle_marks":
-            if len(words) != 5:
+            if len(words) != 6:
                 raise MeasureError(f"garbled marks: {line.strip()}")
             try:
                 return tuple(float(word) for word in words[1:])
@@ -31,24 +33,27 @@ def read_marks(lines):
 
 
 def read_traces(lines):
-    """wrdata columns: time, ADC-capacitor difference, time, OTA output difference."""
-    times, adc, ota = [], [], []
+    """wrdata columns, each after its time: ADC-capacitor difference, OTA output difference,
+    column and floating diffusion."""
+    times, adc, ota, column, diffusion = [], [], [], [], []
     for line in lines:
         words = line.split()
         if not words:
             continue
-        if len(words) != 4:
+        if len(words) != 8:
             raise MeasureError(f"garbled trace row: {line.strip()}")
         try:
-            time, adc_value, _, ota_value = (float(word) for word in words)
+            values = [float(word) for word in words]
         except ValueError as error:
             raise MeasureError(f"garbled trace row: {line.strip()}") from error
-        times.append(time)
-        adc.append(adc_value)
-        ota.append(ota_value)
+        times.append(values[0])
+        adc.append(values[1])
+        ota.append(values[3])
+        column.append(values[5])
+        diffusion.append(values[7])
     if len(times) < 10:
         raise MeasureError("trace too short")
-    return times, adc, ota
+    return times, adc, ota, column, diffusion
 
 
 def value_at(times, values, when):
@@ -64,9 +69,56 @@ def value_at(times, values, when):
     return values[-1]
 
 
+def mean_over(times, values, start, end):
+    window = [v for t, v in zip(times, values) if start <= t <= end]
+    if len(window) < 2:
+        raise MeasureError("no samples in the final-value window")
+    return sum(window) / len(window)
+
+
+def last_exit(times, values, final, band, start, stop):
+    """Last instant in [start, stop] at which the trace leaves final +- band, interpolated;
+    None if it is never outside. Raises if it is outside at stop."""
+    inside = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    for index in range(len(inside) - 1, -1, -1):
+        t, v = inside[index]
+        if abs(v - final) > band:
+            if index == len(inside) - 1:
+                raise MeasureError("outside the band at the end of the window")
+            t_next, v_next = inside[index + 1]
+            error, error_next = abs(v - final) - band, abs(v_next - final) - band
+            return t + (t_next - t) * error / (error - error_next)
+    return None
+
+
+def column_settle(times, column, marks):
+    """The column's own settling time in ns, to 0.1 % of its step, from the tx edge."""
+    t_tx, t_shs, t_start, t_end = marks[:4]
+    final = mean_over(times, column, t_start, t_end)
+    step = final - value_at(times, column, t_tx)
+    if abs(step) < 1e-3:
+        raise MeasureError("the column does not move")
+    exit_time = last_exit(times, column, final, BAND * abs(step), t_tx, t_shs)
+    if exit_time is None:
+        raise MeasureError("the column never left its band")
+    return 1e9 * (exit_time - t_tx)
+
+
+def follow_ratio(times, column, diffusion, marks):
+    """How much of the column's remaining error floating diffusion carries, 5 ns after tx
+    closes: (FD - FD final) / (column - column final)."""
+    t_start, t_end, t_tx_fall = marks[2:5]
+    when = t_tx_fall + FOLLOW_DELAY
+    column_error = value_at(times, column, when) - mean_over(times, column, t_start, t_end)
+    diffusion_error = value_at(times, diffusion, when) - mean_over(times, diffusion, t_start, t_end)
+    if abs(column_error) < FOLLOW_MIN_ERROR:
+        raise MeasureError("the column is already settled when tx closes")
+    return diffusion_error / column_error
+
+
 def settle(times, adc, ota, marks):
     """Returns (t_settle_ns or None, step_mv, reason)."""
-    t_tx, t_shs, t_start, t_end = marks
+    t_tx, t_shs, t_start, t_end = marks[:4]
     if not t_tx < t_shs <= t_start < t_end:
         raise MeasureError("marks out of order")
 
@@ -111,12 +163,23 @@ def main(argv):
         with open(os.path.join(folder, "run.log")) as log:
             marks = read_marks(log)
         with open(os.path.join(folder, "settle.txt")) as data:
-            times, adc, ota = read_traces(data)
+            times, adc, ota, column, diffusion = read_traces(data)
         t_settle, step_mv, reason = settle(times, adc, ota, marks)
     except (OSError, MeasureError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
     print(f"step_mv = {step_mv:.2f}")
+
+    # the column's own figures, so the split between column and amplifier stays visible
+    try:
+        print(f"col_settle_ns = {column_settle(times, column, marks):.2f}")
+    except MeasureError as error:
+        print(f"settle: no column settling time, {error}")
+    try:
+        print(f"fd_follow = {follow_ratio(times, column, diffusion, marks):.3f}")
+    except MeasureError as error:
+        print(f"settle: no follow ratio, {error}")
+
     if t_settle is None:
         print(f"settle: no value, {reason}")
         return 0
