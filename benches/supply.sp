@@ -11,7 +11,9 @@ let step = 0.05
 let line_start = 4.9125u
 let rise = line_start + 500n
 let back = line_start + 750n
-alter @vdisturb[pwl] = [ 0 0 $&rise 0 $&rise+5n $&step $&back $&step $&back+5n 0 ]
+let rise_end = rise + 5n
+let back_end = back + 5n
+alter @vdisturb[pwl] = [ 0 0 $&rise 0 $&rise_end $&step $&back $&step $&back_end 0 ]
 
 save v(col) v(outp) v(outn) v(shr) v(shs) v(vdd) v(xcolumn.tx_line)
 tran 0.1n 5.75u 0 0.2n
@@ -42,8 +44,11 @@ while line < 4
   let line = line + 1
 end
 
-* the step must fall between tx closing and shs opening of line 3
-if supply_ttx > rise or supply_tshs < rise + 5n
+* the step must be there, between tx closing and shs opening of line 3
+meas tran supply_before find v(vdd) at=$&supply_ttx
+meas tran supply_during find v(vdd) at=$&supply_tshs
+let supply_seen = supply_during - supply_before
+if supply_ttx > rise or supply_tshs < rise_end or abs(supply_seen - step) > 0.1 * step
   echo "supply_error the step is not between tx and shs"
 end
 

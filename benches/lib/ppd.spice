@@ -9,16 +9,24 @@
 * every line reads the charge of its own level. What arrives while tx is open
 * passes straight to FD within the same line.
 *
-* The well is full at qwell, 1.3 times full scale. Charge beyond it spills
+* The well is full at qwell, 1.1 times full scale. Charge beyond it spills
 * into a drain, as a real pinned diode blooms over its barrier, so an
-* overexposed line leaves FD no lower than 1.3 times the full-scale swing
-* and the well still empties completely into it.
+* overexposed line moves FD by no more than about 1.1 times the full-scale
+* swing. cempty is 0.1 fF because an empty pinned diode is depleted and holds
+* next to no charge.
 *
-* QFULL_FIGURES
+* qfull = 4.1 fC suits the pixel with its FD capacitor: in the settling bench
+* 0.61 of it gives 200 mV of delta-vcol at tt and at ss, 1.7 V, -20 C, so full
+* scale is about 330 mV of column swing.
+*
+* Caveat: a dark line after twice full-scale light still reads 1.5 % (gain 1)
+* and 1.7 % (gain 4) of full scale high at tt in the lag bench. Floating
+* diffusion ends a bright transfer below the transfer gate's on channel, so
+* the gate's channel charge and the empty node carry the line before.
 
 .subckt ppd pd vss light
-+ qfull=4.1f tline=1u cwell=40f cempty=0.5f vpinned=0.2 vsmooth=0.01
-+ vclamp=1.5 gclamp=1m qwell={1.3 * qfull} gspill=10u vspill=2m
++ qfull=4.1f tline=1u cwell=40f cempty=0.1f vpinned=0.2 vsmooth=0.01
++ vclamp=1.5 gclamp=1m qwell={1.1 * qfull} gspill=10u vspill=2m
 
 * well capacitance, cwell below the pinning voltage and cempty above it
 cwell pd vss q = 'cempty * v(pd, vss)
