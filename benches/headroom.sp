@@ -59,7 +59,7 @@ let fd = v(xcolumn.fd)
 let sf = v(xcolumn.xpixel.sf)
 let tx = v(xcolumn.tx_line)
 let rg = v(xcolumn.rst_line)
-let rs = v(xcolumn.rs_line)
+let rsline = v(xcolumn.rs_line)
 let col = v(col)
 let pd = v(pd)
 let in = v(rst)
@@ -95,7 +95,7 @@ while dev < 15
     let s = sf
   end
   if dev = 3
-    let g = rs
+    let g = rsline
     let d = col
     let s = sf
   end

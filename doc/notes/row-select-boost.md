@@ -14,3 +14,5 @@ The supply-step bench gives these figures on line 3 against line 2.
 | ss, 1.7 V, -20 C | 19.3 mV | 4.85 mV | 0.097 |
 
 Runs: `signoff sim signoff/dartcol.toml supply --corner tt` and `--corner ss_cold`. What is left is the follower's own share, the overlaps from vdd onto floating diffusion and the follower's DIBL. The first supply run read 0.010 because `alter` took `$&rise+5n` inside the waveform vector as a bad number and applied no step. The deck now computes each corner time first and checks that vdd has moved by the step between tx and shs.
+
+The headroom bench's oxide check now lists the row-select driver's thin devices and the FD capacitor, and row select's gate is the boosted line. Its first run at ff, 1.9 V, -20 C read 2.37 V, because the deck had a vector named rs (the row line), and `v(rs)` then read that vector, not the driver's input node. With the vector renamed the bench reads 1.922 V at that corner (run `signoff sim signoff/dartcol.toml headroom --corner ff_cold`), with colload margin 0.678 V and tail margin 0.640 V.
