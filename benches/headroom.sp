@@ -15,15 +15,24 @@ vrelative relative 0 pwl
 + 0 1 4.371u 1 4.372u 0 5.371u 0 5.372u 1
 blight light 0 v = v(scale) * v(relative)
 
+* Replica of the OTA's tail device on copies of its gate and drain. The OTA is drawn,
+* and its extracted devices have no names to probe.
+etail_gate tail_gate 0 xcolumn.vbp 0 1
+etail_drain tail_drain 0 xcolumn.xamp.xcore.xota.tail 0 1
+xtail tail_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=70 nf=14
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+
 .control
 save v(col) v(shr) v(shs) v(vdd) v(rs) v(pd) v(rst)
 save v(xcolumn.fd) v(xcolumn.xpixel.sf) v(xcolumn.tx_line) v(xcolumn.rst_line)
 + v(xcolumn.rs_line)
 save v(xcolumn.xrstdrv.inb) v(xcolumn.xrstdrv.kick) v(xcolumn.xrstdrv.boot)
 + v(xcolumn.xrstdrv.mid)
+save v(xcolumn.xrsdrv.inb) v(xcolumn.xrsdrv.kick) v(xcolumn.xrsdrv.mid)
 save @m.xcolumn.xload.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xcolumn.xamp.xcore.xota.xm1.msky130_fd_pr__pfet_01v8[vds]
-+ @m.xcolumn.xamp.xcore.xota.xm1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xtail.msky130_fd_pr__pfet_01v8[vds] @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.1n 6.66u 0 0.2n
 
 meas tran headroom_vdd find v(vdd) at=1u
@@ -45,20 +54,20 @@ meas tran load_vdsat find @m.xcolumn.xload.xm1.msky130_fd_pr__nfet_01v8[vdsat] a
 let colload_margin_v = col_signal - load_vdsat
 
 * OTA tail margin over the full-scale line
-let tail = abs(@m.xcolumn.xamp.xcore.xota.xm1.msky130_fd_pr__pfet_01v8[vds])
-+ - abs(@m.xcolumn.xamp.xcore.xota.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+let tail = abs(@m.xtail.msky130_fd_pr__pfet_01v8[vds])
++ - abs(@m.xtail.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran tail_margin_v min tail from=$&trs to=6.66u
 
 * Thin-oxide stress: max(|vgs|, |vgd|), and |vgb| only while the surface
 * under the gate is in accumulation (nfet gate below its body, pfet gate above).
-* Every thin device of the pixel and the reset driver is listed. The reset
-* driver's pass device, precharge device and pull-down cascode are thick oxide (5 V class).
+* Every thin device of the pixel, the reset driver and the row-select driver is listed. The
+* drivers' pass devices, precharge devices and pull-down cascodes are thick oxide (5 V class).
 let vdd_n = v(vdd)
 let fd = v(xcolumn.fd)
 let sf = v(xcolumn.xpixel.sf)
 let tx = v(xcolumn.tx_line)
 let rg = v(xcolumn.rst_line)
-let rs = v(xcolumn.rs_line)
+let rsline = v(xcolumn.rs_line)
 let col = v(col)
 let pd = v(pd)
 let in = v(rst)
@@ -66,12 +75,16 @@ let inb = v(xcolumn.xrstdrv.inb)
 let kick = v(xcolumn.xrstdrv.kick)
 let boot = v(xcolumn.xrstdrv.boot)
 let mid = v(xcolumn.xrstdrv.mid)
+let sel = v(rs)
+let selb = v(xcolumn.xrsdrv.inb)
+let selkick = v(xcolumn.xrsdrv.kick)
+let selmid = v(xcolumn.xrsdrv.mid)
 let zero = 0 * vdd_n
 
 * gate, drain, source, body and kind (1 for nfet, -1 for pfet)
 let gox = zero
 let dev = 0
-while dev < 9
+while dev < 15
   let kind = 1
   let b = zero
   if dev = 0
@@ -90,7 +103,7 @@ while dev < 9
     let s = sf
   end
   if dev = 3
-    let g = rs
+    let g = rsline
     let d = col
     let s = sf
   end
@@ -120,6 +133,40 @@ while dev < 9
     let kind = -1
     let g = inb
     let d = kick
+    let s = vdd_n
+    let b = vdd_n
+  end
+  if dev = 9
+    let g = fd
+    let d = zero
+    let s = zero
+  end
+  if dev = 10
+    let g = sel
+    let d = selb
+    let s = zero
+  end
+  if dev = 11
+    let g = selb
+    let d = selkick
+    let s = zero
+  end
+  if dev = 12
+    let g = selb
+    let d = selmid
+    let s = zero
+  end
+  if dev = 13
+    let kind = -1
+    let g = sel
+    let d = selb
+    let s = vdd_n
+    let b = vdd_n
+  end
+  if dev = 14
+    let kind = -1
+    let g = selb
+    let d = selkick
     let s = vdd_n
     let b = vdd_n
   end

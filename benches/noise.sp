@@ -27,13 +27,15 @@ xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
 xvocmbuf vdd 0 vtap pb nb vocm vocmbuf
 
 * pixel with its row selected, reset and transfer off
-vrs rs_source 0 {vdd}
-rrs rs_source rs 1.5k
 vtx tx_source 0 0
 rtx tx_source tx 1.5k
 vrst rst_source 0 0
 rrst rst_source rst 1.5k
-xrsdrv vdd 0 rs rs_line rs_lineb phasedrv
+* The row-select driver holds its boosted level on a capacitor, which has no DC
+* level of its own, so the selected row line is held here at the level that the
+* driver keeps through a line (VDD + 0.43 V at every corner, settle bench).
+vrsline rs_line_source 0 {vdd + 0.43}
+rrsline rs_line_source rs_line 1.5k
 xtxdrv vdd 0 tx tx_line tx_lineb phasedrv
 xrstdrv vdd 0 rst rst_line rstdrv
 xpixel vdd 0 pd tx_line rst_line rs_line col fd pixel4t
@@ -99,9 +101,8 @@ let f_low = 1 / (2 * pi * exp(0.5772) * 250n)
 
 * noise groups, by device; a device left off these lists still counts in the
 * amplifier terms
-set column_nfet = ( xpixel.xm1 xload.xm1 xrsdrv.xm2 xrsdrv.xm4 )
+set column_nfet = ( xpixel.xm1 xpixel.xm5 xload.xm1 )
 set column_nlvt = ( xpixel.xm2 xpixel.xm3 xpixel.xm4 xwire.xrs1 xwire.xrs2 xwire.xrs3 xwire.xrs4 )
-set column_pfet = ( xrsdrv.xm1 xrsdrv.xm3 )
 set column_res = ( xwire.rw1 xwire.rw2 xwire.rw3 xwire.rw4 )
 set bias_nfet = ( xbias.xm1 xbias.xm2 xbias.xm6 xbias.xm7 xbias.xm11 xbias.xm13 xbias.xm15 xbias.xm17 xbias.xm20 xbias.xm22 xvocmbuf.xm24 xvocmbuf.xm43 xvocmbuf.xm44 xbias.xm60 xbias.xm61 xbias.xm63 )
 set bias_pfet = ( xbias.xm3 xbias.xm4 xbias.xm5 xbias.xm8 xbias.xm10 xbias.xm12 xbias.xm14 xbias.xm16 xvocmbuf.xm18 xbias.xm21 xbias.xm23 xvocmbuf.xm42 xbias.xm49 xbias.xm62 )
@@ -143,9 +144,6 @@ foreach dev $column_nfet
 end
 foreach dev $column_nlvt
   let column = column + "onoise_total.m.{$dev}.msky130_fd_pr__nfet_01v8_lvt"^2
-end
-foreach dev $column_pfet
-  let column = column + "onoise_total.m.{$dev}.msky130_fd_pr__pfet_01v8"^2
 end
 foreach dev $column_res
   let column = column + "onoise_total_r.$dev"^2
@@ -199,9 +197,6 @@ foreach dev $column_nfet
 end
 foreach dev $column_nlvt
   let column = column + "onoise_total.m.{$dev}.msky130_fd_pr__nfet_01v8_lvt"^2
-end
-foreach dev $column_pfet
-  let column = column + "onoise_total.m.{$dev}.msky130_fd_pr__pfet_01v8"^2
 end
 foreach dev $column_res
   let column = column + "onoise_total_r.$dev"^2

@@ -11,8 +11,8 @@ vlight light 0 0.34
 set bias_pfet = ( xbias.xm3 xbias.xm4 xbias.xm8 xbias.xm10 xbias.xm12 xbias.xm14 xbias.xm16 xbias.xm21 xbias.xm49 xvocmbuf.xm42 xvocmbuf.xm18 )
 set bias_nlvt = ( xvocmbuf.xm32 xvocmbuf.xm34 )
 set bias_res = ( xbias.xr3 xbias.xr10 )
-set driver_cells = ( xamp.xcore.xdshr xamp.xcore.xdcfr xamp.xcore.xdgsa xamp.xcore.xdgsb xamp.xcore.xdshs xamp.xcore.xdcm1 xamp.xcore.xdcm2 xamp.xcore.xdcfd xamp.xcore.xdshd xrsdrv xtxdrv )
-set driver_pfet = ( xrstdrv.xm1 xrstdrv.xm3 )
+set driver_cells = ( xamp.xcore.xdshr xamp.xcore.xdcfr xamp.xcore.xdgsa xamp.xcore.xdgsb xamp.xcore.xdshs xamp.xcore.xdcm1 xamp.xcore.xdcm2 xamp.xcore.xdcfd xamp.xcore.xdshd xtxdrv )
+set driver_pfet = ( xrstdrv.xm1 xrstdrv.xm3 xrsdrv.xm1 xrsdrv.xm3 )
 foreach cell $driver_cells
   set driver_pfet = ( $driver_pfet {$cell}.xm1 {$cell}.xm3 )
 end
@@ -27,7 +27,7 @@ end
 foreach dev $bias_res
   save @r.xcolumn.{$dev}.rbody[i]
 end
-save @m.xcolumn.xrstdrv.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xcolumn.xrstdrv.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcolumn.xrsdrv.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xcolumn.xpixel.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 0.1n 5.0u 0 0.2n
 
@@ -55,7 +55,7 @@ else
   foreach dev $bias_res
     let i_bias = i_bias + abs(@r.xcolumn.{$dev}.rbody[i])
   end
-  let i_drivers = abs(@m.xcolumn.xrstdrv.xm5.msky130_fd_pr__pfet_g5v0d10v5[id])
+  let i_drivers = abs(@m.xcolumn.xrstdrv.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xcolumn.xrsdrv.xm5.msky130_fd_pr__pfet_g5v0d10v5[id])
   foreach dev $driver_pfet
     let i_drivers = i_drivers + abs(@m.xcolumn.{$dev}.msky130_fd_pr__pfet_01v8[id])
   end
