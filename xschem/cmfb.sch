@@ -319,26 +319,3 @@ C {devices/lab_pin.sym} 1760 -200 0 0 {name=l69 lab=cm2b}
 C {devices/lab_pin.sym} 1800 -170 0 1 {name=l70 lab=outn}
 C {devices/lab_pin.sym} 1800 -230 0 1 {name=l71 lab=csbn}
 C {devices/lab_pin.sym} 1800 -200 0 1 {name=l72 lab=vdd}
-T {MIM bottom plate} 0 -80 0 0 0.25 0.25 {}
-C {devices/capa.sym} 0 0 0 0 {name=cwccp value=4f m=1}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l73 lab=outp}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l74 lab=vss}
-C {devices/capa.sym} 80 0 0 0 {name=cwccn value=4f m=1}
-C {devices/lab_pin.sym} 80 -30 0 0 {name=l75 lab=outn}
-C {devices/lab_pin.sym} 80 30 0 0 {name=l76 lab=vss}
-C {devices/capa.sym} 160 0 0 0 {name=cwcsp value=1.3f m=1}
-C {devices/lab_pin.sym} 160 -30 0 0 {name=l77 lab=csbp}
-C {devices/lab_pin.sym} 160 30 0 0 {name=l78 lab=vss}
-C {devices/capa.sym} 240 0 0 0 {name=cwcsn value=1.3f m=1}
-C {devices/lab_pin.sym} 240 -30 0 0 {name=l79 lab=csbn}
-C {devices/lab_pin.sym} 240 30 0 0 {name=l80 lab=vss}
-T {wire estimates} 400 -80 0 0 0.25 0.25 {}
-C {devices/capa.sym} 400 0 0 0 {name=cwvcmfb value=10f m=1}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l81 lab=vcmfb}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l82 lab=vss}
-C {devices/capa.sym} 480 0 0 0 {name=cwcstp value=2f m=1}
-C {devices/lab_pin.sym} 480 -30 0 0 {name=l83 lab=cstp}
-C {devices/lab_pin.sym} 480 30 0 0 {name=l84 lab=vss}
-C {devices/capa.sym} 560 0 0 0 {name=cwcstn value=2f m=1}
-C {devices/lab_pin.sym} 560 -30 0 0 {name=l85 lab=cstn}
-C {devices/lab_pin.sym} 560 30 0 0 {name=l86 lab=vss}

@@ -27,11 +27,6 @@ class Schematic:
         self.labels += 1
         self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} lab={net}}}")
 
-    def cap(self, x, y, name, value, top, bottom):
-        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} value={value} m=1}}")
-        self.label(x, y - 30, top)
-        self.label(x, y + 30, bottom)
-
     def mim(self, x, y, name, w, l, top, bottom):
         self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 "
                           f"{{name={name} model=cap_mim_m3_1 W={w} L={l} MF=1 spiceprefix=X}}")
@@ -58,13 +53,6 @@ def caparray():
         units += [(f"Cf3{side}{k}", f"g{side}", f"h{side}") for k in (1, 2, 3)]
         for index, (name, top, bottom) in enumerate(units):
             s.mim(100 * index, y, name, 10, 10, top, bottom)
-        x = 100 * len(units)
-        s.text(x + 20, y - 70, "MIM bottom plate, 8 fF per unit")
-        for dx, net, value in ((40, f"i{side}", "32f"), (120, f"f{side}", "8f"), (200, f"h{side}", "24f")):
-            s.cap(x + dx, y, f"cw{net}", value, net, "vss")
-        s.text(x + 280, y - 70, "wire estimates")
-        for dx, net, value in ((300, f"s{side}", "5f"), (380, f"g{side}", "3f")):
-            s.cap(x + dx, y, f"cw{net}", value, net, "vss")
     return s.output()
 
 
