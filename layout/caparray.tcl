@@ -3,7 +3,7 @@
 # Lengths are in um. Cap centres sit on a uniform grid, the 4 x 4 core at
 # columns and rows 0 to 3 with a ring of shorted dummies at -1 and 4.
 set pitch_x 16.8
-set pitch_y 17.6
+set pitch_y 16.8
 set centre_x [expr {1.5 * $pitch_x}]
 set centre_y [expr {1.5 * $pitch_y}]
 
@@ -128,17 +128,20 @@ proc spine_tap {track_y} {
     twin via3 $spine_x [expr {$track_y - 0.25}] [expr {$spine_x + 0.5}] [expr {$track_y + 0.25}]
 }
 
-# sa: Cin units at the top corners and bottom middle, Cf1 just below centre
-set north_y [expr {[cy 3] + 7.3}]
+# sa: Cin units at the top corners and bottom middle, Cf1 just below centre.
+# In the outer channels the sa and sb tracks of the middle columns take the
+# near track and the corner units the far one, so no stub crosses the other
+# summing node.
+set north_y [expr {[cy 3] + 9.5}]
 set middle_y [expr {[cy 1] - 7.3}]
-set south_y [expr {[cy 0] - 11.7}]
+set south_y [expr {[cy 0] - 7.3}]
 stub 0 3 1 $north_y 0
 stub 3 3 1 $north_y 0
 track [expr {[cx 0] - 0.6}] [expr {[cx 3] + 0.6}] $north_y
 stub 1 1 -1 $middle_y 0
 track [expr {[cx 1] - 0.6}] [expr {$spine_x + 0.7}] $middle_y
-stub 1 0 -1 $south_y 1
-stub 2 0 -1 $south_y 1
+stub 1 0 -1 $south_y 0
+stub 2 0 -1 $south_y 0
 track [expr {[cx 1] - 0.6}] [expr {[cx 2] + 0.6}] $south_y
 foreach track_y [list $north_y $middle_y $south_y] { spine_tap $track_y }
 twin metal3 $spine_x [expr {$south_y - 0.45}] [expr {$spine_x + 0.5}] [expr {$north_y + 0.45}]

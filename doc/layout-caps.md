@@ -6,7 +6,7 @@ Both cells are drawn by short Magic scripts (`layout/caparray.tcl`, `layout/cmfb
 
 ![capacitor array](layout-caparray.png)
 
-The 16 units of cap_mim_m3_1 (10 × 10 µm) sit in a 4 × 4 core inside a ring of 20 dummy units, on a grid of 16.8 µm by 17.6 µm between capacitor centres. Every dummy has its top plate tied to its own bottom plate, and the ring is joined on metal4 along the rows and metal3 up the columns to the vss port. LVS drops the dummies as shorted devices. The schematic keeps vss as a port with no device on it, and LVS matches the 16 units and all 11 ports that way.
+The 16 units of cap_mim_m3_1 (10 × 10 µm) sit in a 4 × 4 core inside a ring of 20 dummy units, on a grid of 16.8 µm between capacitor centres. Every dummy has its top plate tied to its own bottom plate, and the ring is joined on metal4 along the rows and metal3 up the columns to the vss port. LVS drops the dummies as shorted devices. The schematic keeps vss as a port with no device on it, and LVS matches the 16 units and all 11 ports that way.
 
 The core is placed as below (row 3 at the top, a for the pixel side and b for the reference side).
 
@@ -28,7 +28,7 @@ The top plates (sa, ga and their images) leave each unit on metal4 into the chan
 | ia, ib, fa, fb, ha, hb | metal4 | buses above the dummy ring, west end |
 | vss | metal4 | dummy row at the top, middle |
 
-The cell is 97.3 µm by 107.8 µm (10491 µm²). Magic extracts 447.9 fF of wiring capacitance. About 9.8 fF of it sits across each unit, as metal4-to-metal3 overlap that Magic counts through the MIM layer, so it scales every ratio equally and adds about 4.7 % to the array's capacitance. Each summing node carries 20.7 fF more, of which 10.2 fF goes to the substrate and 5.3 fF to the other summing node (see the note on the array's summing-node wiring).
+The cell is 97.3 µm by 103.8 µm (10102 µm²). Magic extracts 436.7 fF of wiring capacitance. About 9.8 fF of it sits across each unit, as metal4-to-metal3 overlap that Magic counts through the MIM layer, so it scales every ratio equally and adds about 4.7 % to the array's capacitance. Each summing node carries 16.9 fF more, of which 8.6 fF goes to the substrate and 3.7 fF to the other summing node (see the note on the array's summing-node wiring).
 
 ## CMFB
 
