@@ -164,21 +164,32 @@ pin gb metal4 $west [expr {$image_y - 0.3}] [expr {$west + 0.6}] [expr {$image_y
 
 # Bottom plates: a metal3 stub to a track in the column channel on the
 # contact side, tracks stepping outward row by row so none cross, and every
-# track running north to a metal4 bus above the dummy ring.
-set bus_nets {ia ib ha hb fa fb}
+# track running north to a metal4 bus above the dummy ring. The outermost
+# track keeps a wider gap to its neighbour because it carries ia or ib.
+# fa leaves south on metal2 instead: beside the ia track it would couple the
+# gain-4 output straight onto the column line.
+set bus_nets {ia ib ha hb fb}
 set bus_base [expr {[cy 4] + 5.2 + 1.6}]
+set track_offset {0 0.8 1.6 2.7}
+set south_end [expr {[cy -1] - 6.0}]
 set bus_reach {}
 foreach entry $core {
     lassign $entry column row name top bottom
     set side [facing $column]
     set x [cx $column]
     set y [cy $row]
-    set step [expr {3 - $row}]
-    set inner [expr {$x + $side * (7.26 + 0.8 * $step)}]
-    set outer [expr {$x + $side * (7.66 + 0.8 * $step)}]
-    set bus [lsearch $bus_nets $bottom]
-    set bus_y [expr {$bus_base + 1.4 * $bus}]
+    set offset [lindex $track_offset [expr {3 - $row}]]
+    set inner [expr {$x + $side * (7.26 + $offset)}]
+    set outer [expr {$x + $side * (7.66 + $offset)}]
     rect metal3 [expr {$x + $side * 6.66}] [expr {$y - 0.5}] $outer [expr {$y + 0.5}]
+    if {$bottom eq "fa"} {
+        set middle [expr {($inner + $outer) / 2}]
+        rect metal2 $inner $south_end $outer [expr {$y + 0.5}]
+        rect via2 [expr {$middle - 0.14}] [expr {$y - 0.14}] [expr {$middle + 0.14}] [expr {$y + 0.14}]
+        pin fa metal2 $inner $south_end $outer [expr {$south_end + 0.8}]
+        continue
+    }
+    set bus_y [expr {$bus_base + 1.4 * [lsearch $bus_nets $bottom]}]
     rect metal3 $inner [expr {$y - 0.5}] $outer [expr {$bus_y + 0.8}]
     rect via3 $inner [expr {$bus_y + 0.1}] $outer [expr {$bus_y + 0.7}]
     dict lappend bus_reach $bottom $inner $outer

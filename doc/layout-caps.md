@@ -17,18 +17,19 @@ The core is placed as below (row 3 at the top, a for the pixel side and b for th
 | 1 | Cf3 b | Cf1 a | Cf3 a | Cf3 b |
 | 0 | Cin b | Cin a | Cin a | Cin b |
 
-Each side's Cin and each side's gain-1 feedback (Cf1 with its three Cf3 units) has its centroid exactly on the centre of the array, so a linear gradient cancels from the gain-1 ratio. Cf1 is a single unit and can't be centred, so the two Cf1 units take diagonally opposite places next to the centre, 0.7 of a pitch from it. A gradient then moves the gain-4 ratio of the two sides by equal and opposite amounts. The generator puts the bottom-plate contact on one side of the unit, so the two left columns are turned by 180 degrees. The whole array, routing of the top plates included, is then its own image under a half turn about the centre, with side a mapping onto side b. Cap centres stay on a uniform grid, so every unit sees the same spacing to its neighbours.
+Each side's Cin and each side's gain-1 feedback (Cf1 with its three Cf3 units) has its centroid exactly on the centre of the array, so a linear gradient cancels from the gain-1 ratio. Cf1 is a single unit and can't be centred, so the two Cf1 units take diagonally opposite places next to the centre, 0.7 of a pitch from it. A gradient then moves the gain-4 ratio of the two sides by equal and opposite amounts. The generator puts the bottom-plate contact on one side of the unit, so every unit left of the centre is turned by 180 degrees. The whole array, routing of the top plates included, is then its own image under a half turn about the centre, with side a mapping onto side b. Cap centres stay on a uniform grid, so every unit sees the same spacing to its neighbours.
 
-The top plates (sa, ga and their images) leave each unit on metal4 into the channel beside its row, stepping over other tracks on metal5 where needed. The sa tracks of the three channels that carry them join on a metal3 spine in the middle column channel, and sb has the image spine. The Cf3 units of both sides share the channel between rows 1 and 2. The bottom plates run on metal3 tracks in the column channels, stepping outward row by row so that none cross, up to six metal4 buses above the dummy ring. The routing of the bottom plates is not symmetric between the sides, which the extraction shows as 0.02 % of ratio difference.
+The top plates (sa, ga and their images) leave each unit on metal4 into the channel beside its row, stepping over other tracks on metal5 where needed. The sa tracks of the three channels that carry them join on a metal3 spine in the middle column channel, and sb has the image spine. The Cf3 units of both sides share the channel between rows 1 and 2. The bottom plates run on metal3 tracks in the column channels, stepping outward row by row so that none cross, up to five metal4 buses above the dummy ring. The Cf1a plate (fa) is the exception and leaves south on metal2, because beside the ia track it would couple the gain-4 output onto the column line (see the note on output-to-column coupling in the array). The routing of the bottom plates is not symmetric between the sides, which the extraction shows as 0.04 % of ratio difference.
 
 | Port | Layer | Place |
 |---|---|---|
 | sa, sb | metal3 | the two spines in the middle column channel |
 | ga, gb | metal4 | tracks between rows 1 and 2, west end |
-| ia, ib, fa, fb, ha, hb | metal4 | buses above the dummy ring, west end |
+| ia, ib, fb, ha, hb | metal4 | buses above the dummy ring, west end |
+| fa | metal2 | south end of its track, below the dummy ring |
 | vss | metal4 | dummy row at the top, middle |
 
-The cell is 97.3 µm by 103.8 µm (10102 µm²). Magic extracts 436.7 fF of wiring capacitance. About 9.8 fF of it sits across each unit, as metal4-to-metal3 overlap that Magic counts through the MIM layer, so it scales every ratio equally and adds about 4.7 % to the array's capacitance. Each summing node carries 16.9 fF more, of which 8.6 fF goes to the substrate and 3.7 fF to the other summing node (see the note on the array's summing-node wiring).
+The cell is 97.3 µm by 103.2 µm (10043 µm²). Magic extracts 429.0 fF of wiring capacitance. About 9.8 fF of it sits across each unit, as metal4-to-metal3 overlap that Magic counts through the MIM layer, so it scales every ratio equally and adds about 4.7 % to the array's capacitance. Each summing node carries about 17 fF more, of which 8.6 fF goes to the substrate and 3.7 fF to the other summing node (see the note on the array's summing-node wiring).
 
 ## CMFB
 
@@ -55,10 +56,10 @@ Every figure below is from the extracted layout, from `signoff run signoff/capar
 
 | Row | Limit | tt | ss_cold | ff_cold |
 |---|---|---|---|---|
-| array_gain_error (ratio bench) | at most 0.3 % | 0.184 % | 0.163 % | 0.209 % |
+| array_gain_error (ratio bench) | at most 0.3 % | 0.169 % | 0.150 % | 0.193 % |
 | cmfb_sense_gain (sense bench) | at least 0.845 | 0.871 | 0.905 | 0.854 |
 
-The ratio bench (`benches/caparray_ratio.sp`) drives one plate net of each of eight copies of the array and reads the current into a summing node, so each ratio comes from the extracted capacitance matrix. At tt it gives a gain-4 ratio of 3.9926 on side a and 3.9934 on side b, and a gain-1 ratio of 1.0001 and 1.0000. The 0.3 % limit is what is left of the CDS rows' 1 % window after the OTA's finite gain (about 0.55 % at 60 dB and a feedback factor near 0.18) and 0.1 % of settling.
+The ratio bench (`benches/caparray_ratio.sp`) drives one plate net of each of eight copies of the array and reads the current into a summing node, so each ratio comes from the extracted capacitance matrix. At tt it gives a gain-4 ratio of 3.9946 on side a and 3.9932 on side b, and a gain-1 ratio of 1.0004 and 1.0000. The 0.3 % limit is what is left of the CDS rows' 1 % window after the OTA's finite gain (about 0.55 % at 60 dB and a feedback factor near 0.18) and 0.1 % of settling.
 
 The sense bench (`benches/cmfb_sense.sp`) drives the outputs in common mode and reads vcmfb, once with Cs across vcmfb and the outputs (cm2) and once with Cs on refresh (cm1), and gives the lower of the two. The limit is what the schematic gave with its wire estimates at its worst corner (0.847 at ff_cold), since the CMFB margin and first-line rows were met with those estimates. The same bench driven differentially leaves less than 0.001 % at vcmfb, which is the mirror symmetry of the layout.
 
