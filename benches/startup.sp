@@ -43,9 +43,7 @@ Xcmsink cmd vbcm vss vss sky130_fd_pr__nfet_01v8 L=1 W=25 nf=5
 Vcmsink col_bias cmd 0
 
 * column load, drain at the column's working level
-Xcol cold vbcol vss vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=4
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+Xcol cold vbcol vss colload
 Vcol col_bias cold 0
 Vcolbias col_bias vss 0.55
 
@@ -92,7 +90,7 @@ set lines_settled = 0
 alterparam tramp=10u
 reset
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm7.msky130_fd_pr__nfet_01v8[id] i(vtail) i(vnsink) i(vcol)
-tran 10n 60u 0 22n
+tran 10n 200u 0 22n
 let e_ref = abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[id]/$iref_op - 1)/0.02
 let e_tail = abs(i(vtail)/$itail_op - 1)/0.02
 let e_start = abs(@m.xdut.xm7.msky130_fd_pr__nfet_01v8[id])/(0.01*$iref_op)
@@ -101,7 +99,7 @@ let e_all = (e_one + e_start + abs(e_one - e_start))/2
 let t_last = vecmax(time*(e_all ge 1))
 let t_sink_last = vecmax(time*(abs(i(vnsink)/$isink_op - 1) ge 0.02))
 let t_col_last = vecmax(time*(abs(i(vcol)/$icol_op - 1) ge 0.02))
-if t_sink_last lt 59u and t_col_last lt 59u
+if t_sink_last lt 199u and t_col_last lt 199u
   let t_sink_us = t_sink_last*1e6 - 10
   let t_col_us = t_col_last*1e6 - 10
   if t_sink_us lt 0
@@ -114,7 +112,7 @@ if t_sink_last lt 59u and t_col_last lt 59u
   set t_col_worst = "$&t_col_us"
   set lines_settled = 1
 end
-if t_last lt 59u
+if t_last lt 199u
   let t_fast_us = t_last*1e6 - 10
   if t_fast_us lt 0
     let t_fast_us = 0

@@ -696,8 +696,8 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1250 970 0 0 {name=l204 lab=vbn}
 C {devices/lab_pin.sym} 1250 1030 0 0 {name=l205 lab=vss}
-T {vbcol: M51 is a 9 MOhm MOS resistor on 0.53 pF plus
-the colload gate, about 8 us. At 1 kOhm a um of
+T {vbcol: M51 is a 9 MOhm MOS resistor on 1.2 pF plus
+the colload gate, about 20 us. At 1 kOhm a um of
 res_high_po that would be 9 mm of poly. M50 is its
 replica, 1 uA at the same Vgs, so M51 sits in weak
 inversion at the same point over corners and its
@@ -765,8 +765,8 @@ C {devices/lab_pin.sym} 1870 970 0 1 {name=l215 lab=vbcol}
 C {devices/lab_pin.sym} 1870 1030 0 1 {name=l216 lab=vbcol_diode}
 C {devices/lab_pin.sym} 1870 1000 0 1 {name=l217 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1000 0 0 {name=C7
-W=16
-L=16
+W=24
+L=24
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
