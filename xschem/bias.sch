@@ -704,8 +704,8 @@ inversion at the same point over corners and its
 resistance follows Vt over that current. M51 carries no
 DC current and adds no 1/f noise. Its noise falls as
 1/(R C^2) above the corner, so most of the MIM
-goes here. The column load settles in under 50 us
-from power-up. Each column swing couples 0.9 %
+goes here. The column load settles within about 80 us
+of power-up. Each column swing couples 0.9 %
 onto vbcol through colload's overlap, for the whole
 line. That trims the follower's gain by about 0.8 %,
 linearly, and the column swing that CDS measures
