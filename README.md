@@ -14,30 +14,41 @@ carries neither the pixel's reset level nor the OTA's offset. The target is 0.1 
 ```
  photodiode ── pixel4t ──┬── col ── Cin 4Cu ──┬── inn ──┐
  (testbench)  rst rs tx  │                    ├─ Cf ─┬──┤ OTA ├── otap ── shs ── outp ── ADC (testbench)
-              rstdrv     colload              └─ shr │  │(FC) │
+              rstdrv rsdrv colload            └─ shr │  │(FC) │
                          column wire (testbench)      └─ cfr: Cf plate to vocm in reset, to otap after
  vref (testbench) ────────────────── Cin 4Cu ──┬── inp ──────┤     ├── otan ── shs ── outn ── ADC
                                                ├─ Cf, cfr ───┤     │
                                                └─ shr ───────┴──┬──┘
                                         cmfb (cm1 cm2) ── vcmfb ┘
- bias: beta multiplier with start-up, every bias voltage, vocm = 4/9 VDD
+ bias: beta multiplier with start-up, every bias voltage; vocmbuf: vocm = 4/9 VDD
  sequencer (clk rst_n row_start gain4) ── rs rst tx shr cfr gsel shs cm1 cm2 ── phasedrv
 ```
 
 | Cell | View | Contents |
 |---|---|---|
-| pixel4t | xschem | TX nfet_01v8, RST, SF and RS nfet_01v8_lvt, FD with its junctions and wire |
-| rstdrv | xschem | bootstrapped RST driver |
-| colload | xschem | nfet_01v8 sink, 32/2, 20 uA |
-| ota | xschem | folded cascode with a pfet_01v8_lvt input pair, n-well on the tail |
-| cmfb | xschem | switched-capacitor CMFB, Cc 103 fF, Cs 38 fF |
-| caparray | xschem | 16 units of cap_mim_m3_1, 10 x 10 um |
+| pixel4t | xschem | 4T pixel for a 4.9 um pitch: TX nfet_01v8 0.8/0.5, RST, SF and RS nfet_01v8_lvt (0.42/0.15, 1.5/0.15, 1.5/0.15), FD capacitor |
+| rstdrv | xschem | bootstrapped reset driver |
+| rsdrv | xschem | bootstrapped row-select driver, row line about 0.43 V above VDD |
+| colload | xschem | nfet_01v8 sink, 48/2, 30 uA |
+| ota | xschem, drawn | folded cascode with a pfet_01v8_lvt input pair, n-well on the tail (`layout/ota.tcl`) |
+| cmfb | xschem, drawn | switched-capacitor CMFB, Cc 103 fF, Cs 38 fF (`layout/cmfb.tcl`) |
+| caparray | xschem, drawn | 16 units of cap_mim_m3_1, 10 x 10 um, common centroid in a dummy ring (`layout/caparray.tcl`) |
 | scswitch | xschem | lvt transmission gate |
 | phasedrv | xschem | two inverters giving each phase and its complement |
-| bias | xschem | beta multiplier on res_high_po with start-up, bias diodes, vocm buffer |
+| bias | xschem | beta multiplier on res_high_po with start-up, bias diodes and line filters, vocm divider |
+| vocmbuf | xschem | vocm loop amplifier and class-AB follower |
 | colamp | SPICE (`spice/colamp.spice`) | OTA, CMFB, capacitor array, switches and drivers |
-| dartcol | SPICE (`spice/dartcol.spice`) | bias, pixel with its drivers, load and column amplifier |
+| dartcol | SPICE (`spice/dartcol.spice`) | bias, vocm buffer, pixel with its drivers, load and column amplifier |
 | sequencer | SystemVerilog (`rtl/sequencer.sv`) | line counter and phase decoder, run in ngspice through d_cosim and Icarus |
+
+The three drawn cells are placed by short Magic scripts with the kit's own device generators and
+wired by hand. Each has a configuration of kind analog of its own (`signoff/ota.toml`,
+`signoff/cmfb.toml`, `signoff/caparray.toml`) that runs DRC, LVS and one row on the extracted
+cell alone, and `signoff/dartcol.toml` names their layouts, so every column bench simulates the
+extracted netlists (capacitance only). Their floorplans and matching are described in
+`doc/layout-ota.md` and `doc/layout-caps.md`.
+
+![OTA](doc/layout-ota.png) ![CMFB](doc/layout-cmfb.png) ![capacitor array](doc/layout-caparray.png)
 
 ## Results
 
@@ -111,10 +122,12 @@ bench at one corner, for example
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells |
+| `xschem/` | leaf cells (`xschem/gen/` types out the capacitor array's schematic) |
+| `layout/` | Magic scripts of the drawn cells, and the script that renders their pictures |
 | `spice/` | the hand-written levels above the leaf cells |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice testbenches, their testbench models in `lib/` and the measurements done outside ngspice in `post/` |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | the configuration of the crossings run by `make crossings`, outside CI |
 | `tests/` | tests of the measurement code, and the planted faults in `faults/` |
 | `doc/` | the design review table and notes on design failures met on the way |
