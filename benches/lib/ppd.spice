@@ -19,10 +19,12 @@
 * 0.61 of it gives 200 mV of delta-vcol at tt and at ss, 1.7 V, -20 C, so full
 * scale is about 330 mV of column swing.
 *
-* Caveat: a dark line after twice full-scale light still reads 1.5 % (gain 1)
-* and 1.7 % (gain 4) of full scale high at tt in the lag bench. Floating
-* diffusion ends a bright transfer below the transfer gate's on channel, so
-* the gate's channel charge and the empty node carry the line before.
+* Caveat: a dark line after twice full-scale light still reads 1.6 % (gain 1)
+* and 1.7 % (gain 4) of full scale high at tt in the lag bench, and nearly as
+* much after a line at full scale. The empty node idles either above the knee,
+* where the tx edges lift it to the clamp and it never conducts, or in the
+* knee after a lit line, where every dark transfer takes some of its charge.
+* Floating diffusion stays above the channel in both.
 
 .subckt ppd pd vss light
 + qfull=4.1f tline=1u cwell=40f cempty=0.1f vpinned=0.2 vsmooth=0.01

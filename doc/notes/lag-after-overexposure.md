@@ -10,4 +10,31 @@ Traces of that run show the cause. During the bright line's transfer floating di
 | 2 | full well of 1.1 qfull | 2.04 % | 2.09 % |
 | 3 | cempty from 0.5 fF to 0.1 fF, full well 1.1 qfull | 1.55 % | 1.67 % |
 
-All three at tt, same bench. The empty node's charge is not the main carrier, since a fivefold cut in cempty removed only a quarter of the lag. The remaining part follows floating diffusion's level at the end of the transfer, so the fix is more margin between floating diffusion at full well and the transfer gate's on channel. That needs either a lower transfer-gate high level or a smaller FD swing per full-scale charge, and neither is built. The lag row stays unmet.
+All three at tt, same bench. A fivefold cut in cempty removed only a quarter of the lag, and the first reading of the traces put the rest on floating diffusion's level at the end of the transfer.
+
+## Floating diffusion is not below the channel
+
+With the full well at 1.1 qfull, floating diffusion no longer reaches the transfer gate's channel. In the lag bench at tt it bottoms at 1.349 V during the bright transfer while the photodiode node ends the pulse at 1.138 V, so the transfer gate stays saturated. A scratch transient of the pixel alone (pixel4t with its transfer and reset drivers, the photodiode model, row select held at 1.2 VDD, an ideal 30 uA column sink and 2.3 pF) gives the same picture at every corner.
+
+| Corner | FD low, 1 qfull | PD at end, 1 qfull | FD low, 2 qfull | PD at end, 2 qfull | lag after 1 qfull | lag after 2 qfull |
+|---|---|---|---|---|---|---|
+| tt | 1.426 V | 1.156 V | 1.246 V | 1.130 V | 1.25 % | 1.67 % |
+| ss, 1.7 V, 85 C | 1.321 V | 1.197 V | 1.257 V | 1.076 V | 0.31 % | 1.80 % |
+| ss, 1.7 V, -20 C | 1.191 V | 1.005 V | 1.095 V | 0.985 V | 0.86 % | 1.12 % |
+| ff, 1.9 V, -20 C | 1.429 V | 1.215 V | 1.420 V | 1.197 V | 0.95 % | 1.21 % |
+
+The lag is in % of the full-scale column step of the same run. The scratch's 2 qfull line at tt took 1.2 fC from the photodiode model's clamp on the rising edge of tx, which is why floating diffusion falls further there than in the bench. A line at exactly full scale, which never fills the well, leaves nearly as much lag as the overexposed one. The two candidate fixes therefore work on a margin that is already positive. A transfer-gate high level some 0.3 to 0.5 V below VDD would move the channel down by about 0.25 to 0.4 V (the body factor is about 1.3) and a smaller full well would raise floating diffusion's floor, but neither touches what the first dark line carries.
+
+## Attempts on the transfer
+
+The cause lies in the photodiode model's empty node, which sits in one of two states between lines (see the note on the photodiode's empty-node states). The attempts below were run in the scratch pixel transient.
+
+| Attempt | Change, scratch pixel transient | lag after 2 qfull | full-scale column step |
+|---|---|---|---|
+| 4 | transfer-gate high level 0.2 to 0.9 V below VDD from an ideal supply, tt | 0.47 to 1.56 %, no trend | 298 to 449 mV |
+| 5 | pinning voltage 0.5, 0.7, 0.8 and 0.9 V, tt | 1.46 to 1.62 % | 324 to 348 mV |
+| 6 | clamp out of the way (vclamp = 3 V), every corner | 0.00 % at ss, -20 C and ff, -20 C, 1.98 % at ss, 85 C, -0.21 % at tt | 307 to 377 mV |
+
+Attempt 6 with the transfer-gate high level 0.3 or 0.5 V below VDD gave 0.01 % at tt, 1.6 to 1.8 % at ss, 85 C and 0.00 to 0.56 % at the cold corners. A cempty of 0.05 or 0.02 fF stopped the transient with a timestep too small. None of these is built, and the lag row stays unmet.
+
+A fix starts in the photodiode model, as the note on its empty-node states describes.
