@@ -188,26 +188,30 @@ C {devices/lab_pin.sym} 870 -70 0 1 {name=l34 lab=nb}
 C {devices/lab_pin.sym} 870 -100 0 1 {name=l35 lab=vss}
 
 T {NMOS lines} 1080 -330 0 0 0.3 0.3 {}
-T {vbn: 10 uA in one 5 um finger at L = 1
-(2 uA/um), the sinks' finger, 1:5 to the
-sinks. vbcm: 10 uA in two 2.5 um fingers,
-the CMFB sinks' finger. M60 and M61 on vbnc
-hold the diode drains at the folding node's
-voltage. M20 is two fingers, so vbp gets
+T {vbn: 10 uA in three 5 um fingers at L = 1
+(0.67 uA/um), the sinks' finger and density,
+1:5 to the sinks. vbcm: 10 uA in six 2.5 um
+fingers, the CMFB sinks' finger. M60 and M61
+on vbnc, at the OTA cascodes' 0.5 uA/um, hold
+the diode drains at the folding node's
+voltage. M20 is twice M11, so vbp gets
 20 uA. The kit's corner Vt shift depends on
 the device's width, so a single-finger vbcm
 diode or M20 moves the OTA's current balance
 at ss and ff by 0.3 uA each. The balance
 holds within 0.64 uA at every corner and
-crossing only with these two left at two
-fingers.
+crossing only with these two kept at
+several fingers.
 vbcol: 5 uA in one 8 um finger at L = 2
 (0.625 uA/um), as in colload, 4 uA from
 M14 and 1 uA through M50.
 vbnc: cascode replica at 2 uA/um on R2,
 so the sink below a cascode sits near
-0.20 V at tt, and follows its VDSAT
-over corners.} 1100 80 0 0 0.2 0.2 {}
+0.16 V at tt (0.18 V at ff, 1.7 V,
+85 C), and follows its VDSAT over
+corners. A lower node leaves the wide
+sinks too close to triode, a higher one
+costs the outputs their swing.} 1100 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=M10
 L=2
 W=20
@@ -228,8 +232,8 @@ C {devices/lab_pin.sym} 1120 -230 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l39 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M11
 L=1
-W=5
-nf=1
+W=15
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -246,8 +250,8 @@ C {devices/lab_pin.sym} 1120 30 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l43 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=M60
 L=1
-W=10
-nf=2
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -282,8 +286,8 @@ C {devices/lab_pin.sym} 1370 -230 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 1370 -200 0 1 {name=l47 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 0 0 0 {name=M13
 L=1
-W=5
-nf=2
+W=15
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -300,8 +304,8 @@ C {devices/lab_pin.sym} 1370 30 0 1 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 1370 0 0 1 {name=l51 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 -100 0 0 {name=M61
 L=1
-W=10
-nf=2
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -390,7 +394,7 @@ C {devices/lab_pin.sym} 1870 30 0 1 {name=l66 lab=nx}
 C {devices/lab_pin.sym} 1870 0 0 1 {name=l67 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1950 250 0 0 {name=R2
 W=0.35
-L=80
+L=45
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -402,15 +406,17 @@ T {PMOS lines} 2130 -330 0 0 0.3 0.3 {}
 T {vbp: 20 uA in four 5 um fingers at L = 1
 (1 uA/um), the OTA's finger. M62 on vbpc
 holds the diode drain at the sources'
-VDD - 0.30 V. M20 copies the vbn diode
+VDD - 0.26 V. M20 copies the vbn diode
 through M63 on vbnc, so vbn and vbp keep
 their ratio over corners. A copy from nb
 ran 2.4 % off at ss, -20 C, because its
 drain sat 0.24 V below M1's.
 vbpc: cascode replica at 1 uA/um under
 R3, so the source below a PMOS cascode
-sits 2 uA x 160 kOhm, about 0.30 V,
-under vdd.} 2150 180 0 0 0.2 0.2 {}
+sits 2 uA x 140 kOhm, about 0.26 V,
+under vdd. That leaves the sources
+60 mV above VDSAT at ss, -20 C and
+gives the outputs the rest.} 2150 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2150 -200 0 0 {name=M21
 L=1
 W=20
@@ -431,8 +437,8 @@ C {devices/lab_pin.sym} 2170 -230 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 2170 -200 0 1 {name=l74 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2150 100 0 0 {name=M20
 L=1
-W=10
-nf=2
+W=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -449,8 +455,8 @@ C {devices/lab_pin.sym} 2170 130 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 2170 100 0 1 {name=l78 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2150 0 0 0 {name=M63
 L=1
-W=20
-nf=4
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -485,7 +491,7 @@ C {devices/lab_pin.sym} 2170 -130 0 1 {name=l235 lab=vbp_foot}
 C {devices/lab_pin.sym} 2170 -100 0 1 {name=l236 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2400 -300 0 0 {name=R3
 W=0.35
-L=165
+L=145
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -530,10 +536,13 @@ C {devices/lab_pin.sym} 2420 30 0 1 {name=l88 lab=vss}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l89 lab=vss}
 
 T {vocm divider} 2700 -520 0 0 0.3 0.3 {}
-T {Nine equal 107 kOhm units tap
-4/9 of vdd (0.800 V at 1.8 V)
-for 1.9 uA. The ratio holds over
-corners, so vocm follows vdd.} 2800 300 0 0 0.2 0.2 {}
+T {Five 107 kOhm units over four of
+112 kOhm tap 0.456 of vdd (0.820 V
+at 1.8 V) for 1.8 uA. The ratio holds
+over corners, so vocm follows vdd.
+The tap sits above 4/9 because the
+NMOS side of the OTA needs more of
+the swing at 1.7 V and 85 C.} 2800 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2750 -400 0 0 {name=R10
 W=0.35
 L=107
@@ -581,7 +590,7 @@ C {devices/lab_pin.sym} 2750 -50 0 0 {name=l103 lab=vtap}
 C {devices/lab_pin.sym} 2730 -80 0 0 {name=l104 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2750 0 0 0 {name=R15
 W=0.35
-L=107
+L=112
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -590,7 +599,7 @@ C {devices/lab_pin.sym} 2750 30 0 0 {name=l106 lab=d6}
 C {devices/lab_pin.sym} 2730 0 0 0 {name=l107 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2750 80 0 0 {name=R16
 W=0.35
-L=107
+L=112
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -599,7 +608,7 @@ C {devices/lab_pin.sym} 2750 110 0 0 {name=l109 lab=d7}
 C {devices/lab_pin.sym} 2730 80 0 0 {name=l110 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2750 160 0 0 {name=R17
 W=0.35
-L=107
+L=112
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -608,7 +617,7 @@ C {devices/lab_pin.sym} 2750 190 0 0 {name=l112 lab=d8}
 C {devices/lab_pin.sym} 2730 160 0 0 {name=l113 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2750 240 0 0 {name=R18
 W=0.35
-L=107
+L=112
 model=res_high_po
 spiceprefix=X
 mult=1}

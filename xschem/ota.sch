@@ -146,11 +146,11 @@ C {devices/lab_pin.sym} 1080 -250 0 0 {name=l25 lab=vbpc}
 C {devices/lab_pin.sym} 1120 -220 0 1 {name=l26 lab=outn}
 C {devices/lab_pin.sym} 1120 -280 0 1 {name=l27 lab=srcn}
 C {devices/lab_pin.sym} 1120 -250 0 1 {name=l28 lab=vdd}
-T {NMOS cascodes at L = 1 and 1 uA/um, the W/L of the L = 0.5 device that vbnc is made for. The longer channel adds about 4 dB of gain.} 700 -160 0 0 0.25 0.25 {}
+T {NMOS cascodes at L = 1 and 0.5 uA/um. The width sets the bottom of the output swing, which is the folding node plus the cascode's VDSAT: at 80 um the VDSAT is about 95 mV at ff, 1.7 V, 85 C against 120 mV at 40 um. Any wider and the drain load on the outputs slows the gain-4 loop.} 700 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M8
 L=1
-W=40
-nf=8
+W=80
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -167,8 +167,8 @@ C {devices/lab_pin.sym} 820 -70 0 1 {name=l31 lab=foldp}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=M9
 L=1
-W=40
-nf=8
+W=80
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -183,11 +183,11 @@ C {devices/lab_pin.sym} 1080 -100 0 0 {name=l33 lab=vbnc}
 C {devices/lab_pin.sym} 1120 -130 0 1 {name=l34 lab=outn}
 C {devices/lab_pin.sym} 1120 -70 0 1 {name=l35 lab=foldn}
 C {devices/lab_pin.sym} 1120 -100 0 1 {name=l36 lab=vss}
-T {folding sinks 2 uA/um, 37.5 um for 75 uA. A third is on vcmfb, in 2.5 um fingers like the vbcm diode. The vbn part has 0.45 um more, about 0.9 uA, which centres the output current balance with vcmfb at vbcm: at 25 um it was +0.35 to +1.43 uA over the four corners.} 700 110 0 0 0.25 0.25 {}
+T {folding sinks at 0.67 uA/um, 112.5 um for 75 uA, so their VDSAT is about 0.11 V at ff, 1.7 V, 85 C (0.16 V at 2 uA/um) and the folding node can sit lower. A third is on vcmfb, in 2.5 um fingers like the vbcm diode. The vbn part has 1.35 um more, about 0.9 uA, which centres the output current balance with vcmfb at vbcm.} 700 110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 50 0 0 {name=M10
 L=1
-W=25.45
-nf=5
+W=76.35
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -204,8 +204,8 @@ C {devices/lab_pin.sym} 820 80 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 820 50 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 950 50 0 0 {name=M11
 L=1
-W=12.5
-nf=5
+W=37.5
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,8 +222,8 @@ C {devices/lab_pin.sym} 970 80 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 970 50 0 1 {name=l44 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=M12
 L=1
-W=25.45
-nf=5
+W=76.35
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -240,8 +240,8 @@ C {devices/lab_pin.sym} 1120 80 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1120 50 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 50 0 0 {name=M13
 L=1
-W=12.5
-nf=5
+W=37.5
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
