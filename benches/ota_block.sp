@@ -6,27 +6,53 @@ xdut vdd 0 inp inn outp outn vcmfb vbp vbpc vbn vbnc ota
 * Bias lines, each a bench current into diode-connected devices built like
 * the bias cell's, cascoded where the bias cell cascodes them
 ibp vbp 0 20u
-xbpf bpfoot vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xbpc vbp vbpc bpfoot vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xbpf0 bpfoot vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbpf1 bpfoot vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbpf2 bpfoot vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbpf3 bpfoot vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbpc0 vbp vbpc bpfoot vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbpc1 vbp vbpc bpfoot vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbpc2 vbp vbpc bpfoot vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbpc3 vbp vbpc bpfoot vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 ibpc vbpc 0 2u
 xbpcd vbpc vbpc bpcsrc vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrbpc vdd bpcsrc 0 sky130_fd_pr__res_high_po W=0.35 L=165
+xrbpc vdd bpcsrc 0 sky130_fd_pr__res_high_po W=0.35 L=145
 
 ibn vdd vbn 20u
-xbnc vbn vbnc bnfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xbnf bnfoot vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xbnc0 vbn vbnc bnfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnc1 vbn vbnc bnfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnc2 vbn vbnc bnfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnc3 vbn vbnc bnfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnc4 vbn vbnc bnfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnc5 vbn vbnc bnfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnc6 vbn vbnc bnfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnc7 vbn vbnc bnfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnf0 bnfoot vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnf1 bnfoot vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnf2 bnfoot vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnf3 bnfoot vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnf4 bnfoot vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnf5 bnfoot vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 ibnc vdd vbnc 2u
 xbncd vbnc vbnc bncsrc 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrbnc bncsrc 0 0 sky130_fd_pr__res_high_po W=0.35 L=80
+xrbnc bncsrc 0 0 sky130_fd_pr__res_high_po W=0.35 L=45
 
 ibcm vdd vbcm 10u
-xbcmc vbcm vbnc bcmfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xbcmf bcmfoot vbcm 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xbcmc0 vbcm vbnc bcmfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbcmc1 vbcm vbnc bcmfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbcmc2 vbcm vbnc bcmfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbcmc3 vbcm vbnc bcmfoot 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbcmf0 bcmfoot vbcm 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbcmf1 bcmfoot vbcm 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbcmf2 bcmfoot vbcm 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbcmf3 bcmfoot vbcm 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbcmf4 bcmfoot vbcm 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbcmf5 bcmfoot vbcm 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * Inputs at vocm, driven differentially through 1 kOhm
-vcm cm 0 {4*vdd/9}
+vcm cm 0 {vdd*448/983}
 vdp psrc cm dc 0 ac 0.5
 vdn nsrc cm dc 0 ac 0.5 180
 rip psrc inp 1k

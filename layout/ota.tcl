@@ -5,9 +5,9 @@ set pair_w 160;   set pair_l 0.35; set pair_nf 16
 set tail_w 70;    set tail_l 1;    set tail_nf 14
 set psrc_w 40;    set psrc_l 1;    set psrc_nf 8
 set pcas_w 40;    set pcas_l 0.5;  set pcas_nf 8
-set ncas_w 40;    set ncas_l 1;    set ncas_nf 8
-set sink_w 25.45; set sink_l 1;    set sink_nf 5
-set cmfb_w 12.5;  set cmfb_l 1;    set cmfb_nf 5
+set ncas_w 80;    set ncas_l 1;    set ncas_nf 16
+set sink_w 76.35; set sink_l 1;    set sink_nf 15
+set cmfb_w 37.5;  set cmfb_l 1;    set cmfb_nf 15
 
 # Wiring
 set row_gap 1.5
