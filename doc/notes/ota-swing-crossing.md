@@ -61,6 +61,7 @@ Every output device stays saturated at full scale at every corner and crossing. 
 | `signoff sim signoff/dartcol.toml power --corner tt` | 443.2 µW | 445.5 µW |
 | `signoff sim signoff/dartcol.toml noise --corner tt` | 266.2 µV | 278.6 µV |
 | `signoff sim signoff/dartcol.toml settle --corner tt` | 198.92 ns | 198.63 ns |
+| `signoff sim signoff/dartcol.toml cds_g1 cds_g4 --corner C`, tt, ss_hot, ss_cold, ff_cold | | 16 of 16 at every corner and both gains, INL at most 0.141 % (gain 1) and 0.245 % (gain 4, tt) |
 
 The gain at balance at ff, 1.7 V, 85 °C is 60.28 dB, so it clears the row by 0.28 dB only. There the input pair's own output conductance (about 51 µS at 0.61 V across it) is as large as that of the sinks, and a longer input device was the only change that lifted it further, at a cost in loop speed that we did not accept. The read noise rose by 12 µV because the wider sinks run at a higher gm for the same current.
 
