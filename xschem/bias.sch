@@ -196,12 +196,12 @@ on vbnc, at the OTA cascodes' 0.5 uA/um, hold
 the diode drains at the folding node's
 voltage. M20 is twice M11, so vbp gets
 20 uA. The kit's corner Vt shift depends on
-the device's width, so a single-finger vbcm
-diode or M20 moves the OTA's current balance
-at ss and ff by 0.3 uA each. The balance
-holds within 0.64 uA at every corner and
-crossing only with these two kept at
-several fingers.
+the width of the whole instance, and the
+drawn OTA extracts as one instance a finger,
+so every diode, copy and cascode here that
+the OTA's current balance rests on (M11,
+M13, M20, M21 and their cascodes) is placed
+finger by finger too (M11, M11b, M11c...).
 vbcol: 5 uA in one 8 um finger at L = 2
 (0.625 uA/um), as in colload, 4 uA from
 M14 and 1 uA through M50.
@@ -232,8 +232,8 @@ C {devices/lab_pin.sym} 1120 -230 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l39 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M11
 L=1
-W=15
-nf=3
+W=5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -248,10 +248,46 @@ C {devices/lab_pin.sym} 1080 0 0 0 {name=l40 lab=vbn_diode}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l41 lab=vbn_foot}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l43 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 3000 0 0 {name=M11b
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 3000 0 0 {name=l241 lab=vbn_diode}
+C {devices/lab_pin.sym} 1120 2970 0 1 {name=l242 lab=vbn_foot}
+C {devices/lab_pin.sym} 1120 3030 0 1 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 1120 3000 0 1 {name=l244 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 3000 0 0 {name=M11c
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1200 3000 0 0 {name=l245 lab=vbn_diode}
+C {devices/lab_pin.sym} 1240 2970 0 1 {name=l246 lab=vbn_foot}
+C {devices/lab_pin.sym} 1240 3030 0 1 {name=l247 lab=vss}
+C {devices/lab_pin.sym} 1240 3000 0 1 {name=l248 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=M60
 L=1
-W=20
-nf=4
+W=5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -266,6 +302,60 @@ C {devices/lab_pin.sym} 1080 -100 0 0 {name=l225 lab=vbnc}
 C {devices/lab_pin.sym} 1120 -130 0 1 {name=l226 lab=vbn_diode}
 C {devices/lab_pin.sym} 1120 -70 0 1 {name=l227 lab=vbn_foot}
 C {devices/lab_pin.sym} 1120 -100 0 1 {name=l228 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 3300 0 0 {name=M60b
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 3300 0 0 {name=l249 lab=vbnc}
+C {devices/lab_pin.sym} 1120 3270 0 1 {name=l250 lab=vbn_diode}
+C {devices/lab_pin.sym} 1120 3330 0 1 {name=l251 lab=vbn_foot}
+C {devices/lab_pin.sym} 1120 3300 0 1 {name=l252 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 3300 0 0 {name=M60c
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1200 3300 0 0 {name=l253 lab=vbnc}
+C {devices/lab_pin.sym} 1240 3270 0 1 {name=l254 lab=vbn_diode}
+C {devices/lab_pin.sym} 1240 3330 0 1 {name=l255 lab=vbn_foot}
+C {devices/lab_pin.sym} 1240 3300 0 1 {name=l256 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 3300 0 0 {name=M60d
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 3300 0 0 {name=l257 lab=vbnc}
+C {devices/lab_pin.sym} 1360 3270 0 1 {name=l258 lab=vbn_diode}
+C {devices/lab_pin.sym} 1360 3330 0 1 {name=l259 lab=vbn_foot}
+C {devices/lab_pin.sym} 1360 3300 0 1 {name=l260 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1350 -200 0 0 {name=M12
 L=2
 W=20
@@ -286,8 +376,8 @@ C {devices/lab_pin.sym} 1370 -230 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 1370 -200 0 1 {name=l47 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 0 0 0 {name=M13
 L=1
-W=15
-nf=6
+W=2.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -302,10 +392,100 @@ C {devices/lab_pin.sym} 1330 0 0 0 {name=l48 lab=vbcm}
 C {devices/lab_pin.sym} 1370 -30 0 1 {name=l49 lab=vbcm_foot}
 C {devices/lab_pin.sym} 1370 30 0 1 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 1370 0 0 1 {name=l51 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 3800 0 0 {name=M13b
+L=1
+W=2.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1330 3800 0 0 {name=l261 lab=vbcm}
+C {devices/lab_pin.sym} 1370 3770 0 1 {name=l262 lab=vbcm_foot}
+C {devices/lab_pin.sym} 1370 3830 0 1 {name=l263 lab=vss}
+C {devices/lab_pin.sym} 1370 3800 0 1 {name=l264 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1470 3800 0 0 {name=M13c
+L=1
+W=2.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1450 3800 0 0 {name=l265 lab=vbcm}
+C {devices/lab_pin.sym} 1490 3770 0 1 {name=l266 lab=vbcm_foot}
+C {devices/lab_pin.sym} 1490 3830 0 1 {name=l267 lab=vss}
+C {devices/lab_pin.sym} 1490 3800 0 1 {name=l268 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1590 3800 0 0 {name=M13d
+L=1
+W=2.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1570 3800 0 0 {name=l269 lab=vbcm}
+C {devices/lab_pin.sym} 1610 3770 0 1 {name=l270 lab=vbcm_foot}
+C {devices/lab_pin.sym} 1610 3830 0 1 {name=l271 lab=vss}
+C {devices/lab_pin.sym} 1610 3800 0 1 {name=l272 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1710 3800 0 0 {name=M13e
+L=1
+W=2.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1690 3800 0 0 {name=l273 lab=vbcm}
+C {devices/lab_pin.sym} 1730 3770 0 1 {name=l274 lab=vbcm_foot}
+C {devices/lab_pin.sym} 1730 3830 0 1 {name=l275 lab=vss}
+C {devices/lab_pin.sym} 1730 3800 0 1 {name=l276 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1830 3800 0 0 {name=M13f
+L=1
+W=2.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1810 3800 0 0 {name=l277 lab=vbcm}
+C {devices/lab_pin.sym} 1850 3770 0 1 {name=l278 lab=vbcm_foot}
+C {devices/lab_pin.sym} 1850 3830 0 1 {name=l279 lab=vss}
+C {devices/lab_pin.sym} 1850 3800 0 1 {name=l280 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 -100 0 0 {name=M61
 L=1
-W=20
-nf=4
+W=5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -320,6 +500,60 @@ C {devices/lab_pin.sym} 1330 -100 0 0 {name=l229 lab=vbnc}
 C {devices/lab_pin.sym} 1370 -130 0 1 {name=l230 lab=vbcm}
 C {devices/lab_pin.sym} 1370 -70 0 1 {name=l231 lab=vbcm_foot}
 C {devices/lab_pin.sym} 1370 -100 0 1 {name=l232 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 4100 0 0 {name=M61b
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1330 4100 0 0 {name=l281 lab=vbnc}
+C {devices/lab_pin.sym} 1370 4070 0 1 {name=l282 lab=vbcm}
+C {devices/lab_pin.sym} 1370 4130 0 1 {name=l283 lab=vbcm_foot}
+C {devices/lab_pin.sym} 1370 4100 0 1 {name=l284 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1470 4100 0 0 {name=M61c
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1450 4100 0 0 {name=l285 lab=vbnc}
+C {devices/lab_pin.sym} 1490 4070 0 1 {name=l286 lab=vbcm}
+C {devices/lab_pin.sym} 1490 4130 0 1 {name=l287 lab=vbcm_foot}
+C {devices/lab_pin.sym} 1490 4100 0 1 {name=l288 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1590 4100 0 0 {name=M61d
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1570 4100 0 0 {name=l289 lab=vbnc}
+C {devices/lab_pin.sym} 1610 4070 0 1 {name=l290 lab=vbcm}
+C {devices/lab_pin.sym} 1610 4130 0 1 {name=l291 lab=vbcm_foot}
+C {devices/lab_pin.sym} 1610 4100 0 1 {name=l292 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M14
 L=2
 W=8
@@ -419,8 +653,8 @@ under vdd. That leaves the sources
 gives the outputs the rest.} 2150 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2150 -200 0 0 {name=M21
 L=1
-W=20
-nf=4
+W=5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -435,10 +669,64 @@ C {devices/lab_pin.sym} 2130 -200 0 0 {name=l71 lab=vbp_diode}
 C {devices/lab_pin.sym} 2170 -170 0 1 {name=l72 lab=vbp_foot}
 C {devices/lab_pin.sym} 2170 -230 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 2170 -200 0 1 {name=l74 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2150 5200 0 0 {name=M21b
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2130 5200 0 0 {name=l341 lab=vbp_diode}
+C {devices/lab_pin.sym} 2170 5230 0 1 {name=l342 lab=vbp_foot}
+C {devices/lab_pin.sym} 2170 5170 0 1 {name=l343 lab=vdd}
+C {devices/lab_pin.sym} 2170 5200 0 1 {name=l344 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2270 5200 0 0 {name=M21c
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2250 5200 0 0 {name=l345 lab=vbp_diode}
+C {devices/lab_pin.sym} 2290 5230 0 1 {name=l346 lab=vbp_foot}
+C {devices/lab_pin.sym} 2290 5170 0 1 {name=l347 lab=vdd}
+C {devices/lab_pin.sym} 2290 5200 0 1 {name=l348 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2390 5200 0 0 {name=M21d
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2370 5200 0 0 {name=l349 lab=vbp_diode}
+C {devices/lab_pin.sym} 2410 5230 0 1 {name=l350 lab=vbp_foot}
+C {devices/lab_pin.sym} 2410 5170 0 1 {name=l351 lab=vdd}
+C {devices/lab_pin.sym} 2410 5200 0 1 {name=l352 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2150 100 0 0 {name=M20
 L=1
-W=30
-nf=6
+W=5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -453,10 +741,100 @@ C {devices/lab_pin.sym} 2130 100 0 0 {name=l75 lab=vbn_diode}
 C {devices/lab_pin.sym} 2170 70 0 1 {name=l76 lab=vbp_feed}
 C {devices/lab_pin.sym} 2170 130 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 2170 100 0 1 {name=l78 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 4700 0 0 {name=M20b
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2130 4700 0 0 {name=l293 lab=vbn_diode}
+C {devices/lab_pin.sym} 2170 4670 0 1 {name=l294 lab=vbp_feed}
+C {devices/lab_pin.sym} 2170 4730 0 1 {name=l295 lab=vss}
+C {devices/lab_pin.sym} 2170 4700 0 1 {name=l296 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2270 4700 0 0 {name=M20c
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2250 4700 0 0 {name=l297 lab=vbn_diode}
+C {devices/lab_pin.sym} 2290 4670 0 1 {name=l298 lab=vbp_feed}
+C {devices/lab_pin.sym} 2290 4730 0 1 {name=l299 lab=vss}
+C {devices/lab_pin.sym} 2290 4700 0 1 {name=l300 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2390 4700 0 0 {name=M20d
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2370 4700 0 0 {name=l301 lab=vbn_diode}
+C {devices/lab_pin.sym} 2410 4670 0 1 {name=l302 lab=vbp_feed}
+C {devices/lab_pin.sym} 2410 4730 0 1 {name=l303 lab=vss}
+C {devices/lab_pin.sym} 2410 4700 0 1 {name=l304 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2510 4700 0 0 {name=M20e
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2490 4700 0 0 {name=l305 lab=vbn_diode}
+C {devices/lab_pin.sym} 2530 4670 0 1 {name=l306 lab=vbp_feed}
+C {devices/lab_pin.sym} 2530 4730 0 1 {name=l307 lab=vss}
+C {devices/lab_pin.sym} 2530 4700 0 1 {name=l308 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2630 4700 0 0 {name=M20f
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2610 4700 0 0 {name=l309 lab=vbn_diode}
+C {devices/lab_pin.sym} 2650 4670 0 1 {name=l310 lab=vbp_feed}
+C {devices/lab_pin.sym} 2650 4730 0 1 {name=l311 lab=vss}
+C {devices/lab_pin.sym} 2650 4700 0 1 {name=l312 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2150 0 0 0 {name=M63
 L=1
-W=40
-nf=8
+W=5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -471,10 +849,136 @@ C {devices/lab_pin.sym} 2130 0 0 0 {name=l237 lab=vbnc}
 C {devices/lab_pin.sym} 2170 -30 0 1 {name=l238 lab=vbp_diode}
 C {devices/lab_pin.sym} 2170 30 0 1 {name=l239 lab=vbp_feed}
 C {devices/lab_pin.sym} 2170 0 0 1 {name=l240 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 5000 0 0 {name=M63b
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2130 5000 0 0 {name=l313 lab=vbnc}
+C {devices/lab_pin.sym} 2170 4970 0 1 {name=l314 lab=vbp_diode}
+C {devices/lab_pin.sym} 2170 5030 0 1 {name=l315 lab=vbp_feed}
+C {devices/lab_pin.sym} 2170 5000 0 1 {name=l316 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2270 5000 0 0 {name=M63c
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2250 5000 0 0 {name=l317 lab=vbnc}
+C {devices/lab_pin.sym} 2290 4970 0 1 {name=l318 lab=vbp_diode}
+C {devices/lab_pin.sym} 2290 5030 0 1 {name=l319 lab=vbp_feed}
+C {devices/lab_pin.sym} 2290 5000 0 1 {name=l320 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2390 5000 0 0 {name=M63d
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2370 5000 0 0 {name=l321 lab=vbnc}
+C {devices/lab_pin.sym} 2410 4970 0 1 {name=l322 lab=vbp_diode}
+C {devices/lab_pin.sym} 2410 5030 0 1 {name=l323 lab=vbp_feed}
+C {devices/lab_pin.sym} 2410 5000 0 1 {name=l324 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2510 5000 0 0 {name=M63e
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2490 5000 0 0 {name=l325 lab=vbnc}
+C {devices/lab_pin.sym} 2530 4970 0 1 {name=l326 lab=vbp_diode}
+C {devices/lab_pin.sym} 2530 5030 0 1 {name=l327 lab=vbp_feed}
+C {devices/lab_pin.sym} 2530 5000 0 1 {name=l328 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2630 5000 0 0 {name=M63f
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2610 5000 0 0 {name=l329 lab=vbnc}
+C {devices/lab_pin.sym} 2650 4970 0 1 {name=l330 lab=vbp_diode}
+C {devices/lab_pin.sym} 2650 5030 0 1 {name=l331 lab=vbp_feed}
+C {devices/lab_pin.sym} 2650 5000 0 1 {name=l332 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2750 5000 0 0 {name=M63g
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2730 5000 0 0 {name=l333 lab=vbnc}
+C {devices/lab_pin.sym} 2770 4970 0 1 {name=l334 lab=vbp_diode}
+C {devices/lab_pin.sym} 2770 5030 0 1 {name=l335 lab=vbp_feed}
+C {devices/lab_pin.sym} 2770 5000 0 1 {name=l336 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2870 5000 0 0 {name=M63h
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2850 5000 0 0 {name=l337 lab=vbnc}
+C {devices/lab_pin.sym} 2890 4970 0 1 {name=l338 lab=vbp_diode}
+C {devices/lab_pin.sym} 2890 5030 0 1 {name=l339 lab=vbp_feed}
+C {devices/lab_pin.sym} 2890 5000 0 1 {name=l340 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2150 -100 0 0 {name=M62
 L=0.5
-W=20
-nf=4
+W=5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -489,6 +993,60 @@ C {devices/lab_pin.sym} 2130 -100 0 0 {name=l233 lab=vbpc}
 C {devices/lab_pin.sym} 2170 -70 0 1 {name=l234 lab=vbp_diode}
 C {devices/lab_pin.sym} 2170 -130 0 1 {name=l235 lab=vbp_foot}
 C {devices/lab_pin.sym} 2170 -100 0 1 {name=l236 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2150 5700 0 0 {name=M62b
+L=0.5
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2130 5700 0 0 {name=l353 lab=vbpc}
+C {devices/lab_pin.sym} 2170 5730 0 1 {name=l354 lab=vbp_diode}
+C {devices/lab_pin.sym} 2170 5670 0 1 {name=l355 lab=vbp_foot}
+C {devices/lab_pin.sym} 2170 5700 0 1 {name=l356 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2270 5700 0 0 {name=M62c
+L=0.5
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2250 5700 0 0 {name=l357 lab=vbpc}
+C {devices/lab_pin.sym} 2290 5730 0 1 {name=l358 lab=vbp_diode}
+C {devices/lab_pin.sym} 2290 5670 0 1 {name=l359 lab=vbp_foot}
+C {devices/lab_pin.sym} 2290 5700 0 1 {name=l360 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2390 5700 0 0 {name=M62d
+L=0.5
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2370 5700 0 0 {name=l361 lab=vbpc}
+C {devices/lab_pin.sym} 2410 5730 0 1 {name=l362 lab=vbp_diode}
+C {devices/lab_pin.sym} 2410 5670 0 1 {name=l363 lab=vbp_foot}
+C {devices/lab_pin.sym} 2410 5700 0 1 {name=l364 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2400 -300 0 0 {name=R3
 W=0.35
 L=145
