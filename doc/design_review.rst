@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work started, by reading it against the specification and
 working concrete cases by hand from the kit's model bins. A second reading of the plan added three
-cases (R12 to R14). Each finding below is kept with the test or run in this repository that covers
+cases (R12 to R14), and a review of the first transistor-level column, which reran its settling
+bench with inner nodes saved and took it through the crossings of the specification's ranges, added
+R15 to R21. Each finding below is kept with the test or run in this repository that covers
 it, and its status in the first transistor-level cut. "Open" means the case is not yet shown to
 pass, and the row that shows it stands in ``signoff/pending``.
 
@@ -140,3 +142,84 @@ pass, and the row that shows it stands in ``signoff/pending``.
        first accepted line is judged in both power-up benches at every corner (the rows of R8).
        The sequencer's own bench, which is to check the wait in RTL, is not built yet and stands
        in ``signoff/pending``.
+
+   * - R15
+     - The settling tail is the column line, not the amplifier. Floating diffusion follows the
+       column through the follower's gate-source capacitance (k near 0.7), so the column settles
+       with a time constant of about 23 ns at tt and 30 ns at ss_cold. The 12/0.35 follower and
+       8/0.15 row select were several times wider than a 4.9 um pixel, and the unselected rows'
+       row-select drains put 1.9 pF on the line.
+     - high
+     - Pixel sized for its 4.9 um pitch (follower and row select 1.5/0.15 lvt, transfer gate
+       0.8/0.5, an FD capacitor, about 24 um2 a cell), k near 0.08, array load from the new row
+       select (2.3 pF on the column), column load 48/2 at 30 uA, and a 1.2 pF vbcol filter
+       capacitor against the load's gate kick at ff_cold. See the notes on the pixel pitch and on
+       the vbcol filter.
+     - ``settle`` at every corner, which now also prints the column's own settling time
+       (col_settle_ns) and the FD follow ratio (fd_follow). RUN_SETTLE
+   * - R16
+     - The bias drew 80.4 uA of the column's 256 uA at tt against 25 uA in the plan, with its
+       lines mirrored at 1:2 to 1:2.5.
+     - medium
+     - The vbn line is mirrored at 1:5. The vbp and vbcm lines stay at 20 and 10 uA, because
+       their single-finger copies moved the OTA's current balance past the AC benches' 0.8 uA
+       hold rule at ss and ff (six variants in the note on the bias line ratios). The vocm buffer
+       moved into its own cell. The power bench prints the split by block.
+     - ``power`` at tt, printing p_bias_uw, p_load_uw, p_drivers_uw and p_ota_cmfb_uw. RUN_POWER
+       Partly fixed: the bias is still near 70 uA, above the plan's 25 uA.
+   * - R17
+     - The OTA runs out of output swing at ff, 1.7 V, 85 C: cds_g4 read 14 of 16 levels with
+       1.01 % INL and ota_ac 59.77 dB, with the outn cascode in triode at the top levels.
+     - high
+     - Sinks three times wider, NMOS cascodes 80/1, folding node and PMOS sources moved by their
+       replicas, vocm at 0.456 of VDD (see the note on the OTA swing at that crossing). The bias
+       diodes that set the OTA's current balance are placed finger by finger, because the kit's
+       corner shift depends on the instance's width and the drawn OTA extracts as one instance a
+       finger.
+     - Rows of our own function_g4_ff_hot_low and inl_g4_ff_hot_low (cds_g4 at ff, 1.7 V,
+       85 C). RUN_SWING
+   * - R18
+     - Settle at ss, 1.9 V, 85 C gave no value: the final value drifted 0.211 mV as floating
+       diffusion crept down.
+     - medium
+     - The creep was ngspice's gmin (1e-12 S) across the junctions on floating diffusion, 3 pA at
+       tt and about 500 times the kit's own leakage. The column benches run with gmin at
+       1e-15 S, which leaves the junction model's leakage in charge, and the FD capacitor keeps
+       that leakage from moving the output (see the note on floating diffusion creep).
+     - ``settle`` at the crossing ss_hot_high, run by ``make crossings`` (doc/crossings/).
+       RUN_CREEP
+   * - R19
+     - Lag after an overexposed line: the first dark line read 1.1 % (gain 1) and 1.6 % (gain 4)
+       of full scale at tt.
+     - medium
+     - Not fixed. Six attempts on the photodiode model and the transfer-gate level are recorded
+       in the note on lag after overexposure. The cause is the bench model's empty photodiode
+       node, which the transfer gate's overlap leaves in one of two states between lines, so the
+       fix is a new photodiode model.
+     - ``lag`` bench at every corner, row lag (0.1 %). RUN_LAG Open, in ``signoff/pending``.
+   * - R20
+     - A supply step reached the sample through row select: a 50 mV step gave 23.6 mV at the
+       column on a dark line at tt, because the dark column sat at the row-select ceiling.
+     - medium
+     - Bootstrapped row-select driver (rsdrv), row line about 0.43 V above VDD, so the follower
+       sets the dark column at every corner.
+     - ``supply`` bench at every corner, row supply_step (0.2 V/V). RUN_SUPPLY
+   * - R21
+     - One cell held three blocks (bias, vocm divider, vocm buffer), and the OTA and CMFB were
+       typed out by a generator with size sweeps.
+     - low
+     - vocmbuf is its own cell. The OTA and CMFB are ordinary schematics, and the generator
+       types out only the capacitor array. All three are drawn in Magic.
+     - LVS of the drawn OTA, CMFB and capacitor array against those schematics in
+       ``signoff/ota.toml``, ``signoff/cmfb.toml`` and ``signoff/caparray.toml``. RUN_LVS
+   * - R22
+     - The offset samples have a mean of about -0.45 mV at both gains, which the sigma rows do not
+       show.
+     - low
+     - The mean is given beside the sigma in the results. Its systematic part (-0.34 mV at gain 1
+       and -0.36 mV at gain 4 without mismatch) is the reset switches' charge splitting unequally
+       between a summing node that looks into the column (2.8 pF) and one that looks into the
+       testbench's 1 kOhm reference, which carries no capacitance. With 2.8 pF on vref the offset
+       moved to +0.1 mV (see the note on the offset mean). The testbench keeps the plan's plain
+       reference.
+     - ``offset`` at tt, 30 samples. RUN_OFFSET

@@ -96,7 +96,7 @@ SIGNOFF OPEN: everything that failed is on the pending list. SIGNOFF OPEN is not
 ## Running it
 
 The project needs the SKY130 PDK (`PDK_ROOT`, `PDK=sky130A`), ngspice 45 with its Icarus
-co-simulation library, Icarus Verilog, xschem, Python 3 and `signoff`, the sign-off tool the
+co-simulation library, Icarus Verilog, xschem, Magic, netgen, KLayout, Python 3 and `signoff`, the sign-off tool the
 project is judged by. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, `signoff/pending`.
 
@@ -117,6 +117,19 @@ make test
 table above took 8 minutes on 8 cores, nearly all of it in `signoff run`. While working, run one
 bench at one corner, for example
 `signoff sim signoff/dartcol.toml settle --corner tt`.
+
+The crossings of the specification's ranges that CI does not run (fast process at 1.7 V and
+85 C, slow process at 1.9 V and 85 C, and the passives against the transistors) are run once,
+outside CI, by
+
+```
+make crossings
+```
+
+which runs each block's shortest bench at those four corners through `sweeps/crossings.toml` and
+keeps signoff's own table and log of the run in `doc/crossings/`, failures included. The
+pictures of the drawn cells are made by `$PYTHON_EXE layout/snapshot.py build/layout/CELL.gds
+doc/layout-CELL.png`.
 
 ## Layout of the repository
 
