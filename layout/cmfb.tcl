@@ -48,7 +48,7 @@ proc device {kind parameters} {
 set nmos [device nfet_01v8_lvt {w 1.5 l 0.15 topc 0 botc 1 viagl 100}]
 set pmos [device pfet_01v8_lvt {w 3 l 0.35 topc 1 botc 0 viagl 100}]
 set cc [device cap_mim_m3_1 {w 7 l 7}]
-set cs [device cap_mim_m3_1 {w 4 l 4}]
+set cs [device cap_mim_m3_1 {w 7 l 7}]
 
 load cmfb
 units internal
@@ -125,10 +125,10 @@ foreach {net y} [concat $gate_n $gate_p] {
 # Capacitors: Cs pair either side of the centre, Cc pair outside them. The
 # left ones are turned so that every bottom-plate contact faces outward.
 set cap_base 16.0
-set cs_y [expr {$cap_base + 2.2}]
+set cs_y [expr {$cap_base + 3.7}]
 set cc_y [expr {$cap_base + 3.7}]
-set cs_x -3.73
-set cc_x -12.33
+set cs_x -5.23
+set cc_x -15.33
 place $cs $cs_x $cs_y 180
 identify Csp
 place $cs [expr {-$cs_x}] $cs_y 0

@@ -23,11 +23,11 @@ C {devices/lab_pin.sym} 0 -370 0 0 {name=l2 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -400 0 0 {name=Ccn model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -430 0 0 {name=l3 lab=vcmfb}
 C {devices/lab_pin.sym} 100 -370 0 0 {name=l4 lab=outn}
-T {Cs 4 x 4 um (38 fF), Cc/2.7, so the CM error falls by about 0.7 each refresh} 200 -500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -400 0 0 {name=Csp model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {Cs 7 x 7 um (103 fF), matched to Cc. The vcmfb sinks of the OTA hang about 0.6 pF of gate on vcmfb, and at 4 x 4 um the first line after power-up was still 12.5 mV off at ss, 1.7 V, 85 C} 200 -500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -400 0 0 {name=Csp model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -430 0 0 {name=l5 lab=cstp}
 C {devices/lab_pin.sym} 200 -370 0 0 {name=l6 lab=csbp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 0 0 {name=Csn model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 0 0 {name=Csn model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -430 0 0 {name=l7 lab=cstn}
 C {devices/lab_pin.sym} 300 -370 0 0 {name=l8 lab=csbn}
 T {refresh switches, lvt gates at half the scswitch size because Cs is small} 0 -300 0 0 0.25 0.25 {}

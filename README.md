@@ -31,7 +31,7 @@ carries neither the pixel's reset level nor the OTA's offset. The target is 0.1 
 | rsdrv | xschem | bootstrapped row-select driver, row line about 0.43 V above VDD |
 | colload | xschem | nfet_01v8 sink, 48/2, 30 uA |
 | ota | xschem, drawn | folded cascode with a pfet_01v8_lvt input pair, n-well on the tail (`layout/ota.tcl`) |
-| cmfb | xschem, drawn | switched-capacitor CMFB, Cc 103 fF, Cs 38 fF (`layout/cmfb.tcl`) |
+| cmfb | xschem, drawn | switched-capacitor CMFB, Cc and Cs 103 fF each (`layout/cmfb.tcl`) |
 | caparray | xschem, drawn | 16 units of cap_mim_m3_1, 10 x 10 um, common centroid in a dummy ring (`layout/caparray.tcl`) |
 | scswitch | xschem | lvt transmission gate |
 | phasedrv | xschem | two inverters giving each phase and its complement |

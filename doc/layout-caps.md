@@ -48,7 +48,7 @@ The NMOS gate contacts face down and the PMOS ones up, so the source and drain s
 | vcmfb, vbcm, vocm | metal2 | channel between the rows, left half |
 | outp, outn | metal2 | channel between the rows, left and right ends |
 
-The cell is 33.5 µm by 28.6 µm (959 µm²) with 94.5 fF of extracted wiring, and the extracted capacitances of the two sides are equal to the last digit Magic prints.
+The cell is 39.5 µm by 28.6 µm (1130 µm²) with 104.5 fF of extracted wiring, and the extracted capacitances of the two sides are equal to the last digit Magic prints. Cs was first drawn at 4 × 4 µm in a 33.5 µm cell. It is now 7 × 7 µm like Cc, because the OTA's wider vcmfb sinks load vcmfb with about 0.6 pF of gate and the smaller Cs left the first line after power-up 12.5 mV off at ss, 1.7 V, 85 C.
 
 ## Results
 
@@ -57,7 +57,7 @@ Every figure below is from the extracted layout, from `signoff run signoff/capar
 | Row | Limit | tt | ss_cold | ff_cold |
 |---|---|---|---|---|
 | array_gain_error (ratio bench) | at most 0.3 % | 0.169 % | 0.150 % | 0.193 % |
-| cmfb_sense_gain (sense bench) | at least 0.845 | 0.871 | 0.905 | 0.854 |
+| cmfb_sense_gain (sense bench) | at least 0.845 | 0.909 | 0.934 | 0.898 |
 
 The ratio bench (`benches/caparray_ratio.sp`) drives one plate net of each of eight copies of the array and reads the current into a summing node, so each ratio comes from the extracted capacitance matrix. At tt it gives a gain-4 ratio of 3.9946 on side a and 3.9932 on side b, and a gain-1 ratio of 1.0004 and 1.0000. The 0.3 % limit is what is left of the CDS rows' 1 % window after the OTA's finite gain (about 0.55 % at 60 dB and a feedback factor near 0.18) and 0.1 % of settling.
 
