@@ -5,7 +5,8 @@ The plan was reviewed before design work started, by reading it against the spec
 working concrete cases by hand from the kit's model bins. A second reading of the plan added three
 cases (R12 to R14), and a review of the first transistor-level column, which reran its settling
 bench with inner nodes saved and took it through the crossings of the specification's ranges, added
-R15 to R21. Each finding below is kept with the test or run in this repository that covers
+R15 to R22. The statuses of R1 to R14 give the run of 8c8da1f, from before the pixel, the OTA and
+the core changed; the README's results table gives every row's figure from the latest run. Each finding below is kept with the test or run in this repository that covers
 it, and its status in the first transistor-level cut. "Open" means the case is not yet shown to
 pass, and the row that shows it stands in ``signoff/pending``.
 
@@ -156,7 +157,10 @@ pass, and the row that shows it stands in ``signoff/pending``.
        capacitor against the load's gate kick at ff_cold. See the notes on the pixel pitch and on
        the vbcol filter.
      - ``settle`` at every corner, which now also prints the column's own settling time
-       (col_settle_ns) and the FD follow ratio (fd_follow). RUN_SETTLE
+       (col_settle_ns) and the FD follow ratio (fd_follow). Met in the clean-clone CI run of a08a81e: 111.22, 134.28, 127.46 and 95.32 ns at tt, ss_hot, ss_cold and ff_cold on the
+       extracted core (col_settle_ns 87.2 to 104.6 ns, fd_follow 0.076 to 0.082), under the 170 ns
+       target on the schematic first (126.27 ns at ss_cold, 130.35 ns at ss_hot before the core was
+       extracted).
    * - R16
      - The bias drew 80.4 uA of the column's 256 uA at tt against 25 uA in the plan, with its
        lines mirrored at 1:2 to 1:2.5.
@@ -165,7 +169,9 @@ pass, and the row that shows it stands in ``signoff/pending``.
        their single-finger copies moved the OTA's current balance past the AC benches' 0.8 uA
        hold rule at ss and ff (six variants in the note on the bias line ratios). The vocm buffer
        moved into its own cell. The power bench prints the split by block.
-     - ``power`` at tt, printing p_bias_uw, p_load_uw, p_drivers_uw and p_ota_cmfb_uw. RUN_POWER
+     - ``power`` at tt, printing p_bias_uw, p_load_uw, p_drivers_uw and p_ota_cmfb_uw. In the clean-clone CI run of a08a81e: 460.7 uW at tt, of which 126.8 uW in the bias
+       and vocm buffer, 54.6 uW in the column load, 4.3 uW in the drivers and 274.9 uW in the OTA and
+       CMFB.
        Partly fixed: the bias is still near 70 uA, above the plan's 25 uA.
    * - R17
      - The OTA runs out of output swing at ff, 1.7 V, 85 C: cds_g4 read 14 of 16 levels with
@@ -177,7 +183,10 @@ pass, and the row that shows it stands in ``signoff/pending``.
        corner shift depends on the instance's width and the drawn OTA extracts as one instance a
        finger.
      - Rows of our own function_g4_ff_hot_low and inl_g4_ff_hot_low (cds_g4 at ff, 1.7 V,
-       85 C). RUN_SWING
+       85 C). Met in the clean-clone CI run of a08a81e: 16 levels and 0.401 % INL at that crossing; ota_gain 62.27 dB at worst over the
+       CI corners, and 60.31 dB at ff, 1.7 V, 85 C in the crossings run (doc/crossings/). The bias
+       fingers were found when the AC benches gave no value with the drawn OTA (see the note on
+       corner shift by instance width).
    * - R18
      - Settle at ss, 1.9 V, 85 C gave no value: the final value drifted 0.211 mV as floating
        diffusion crept down.
@@ -187,7 +196,8 @@ pass, and the row that shows it stands in ``signoff/pending``.
        1e-15 S, which leaves the junction model's leakage in charge, and the FD capacitor keeps
        that leakage from moving the output (see the note on floating diffusion creep).
      - ``settle`` at the crossing ss_hot_high, run by ``make crossings`` (doc/crossings/).
-       RUN_CREEP
+       In the crossings run on aaf62d6 settle gives a value at all four crossings (92.6 to
+       131.7 ns).
    * - R19
      - Lag after an overexposed line: the first dark line read 1.1 % (gain 1) and 1.6 % (gain 4)
        of full scale at tt.
@@ -196,14 +206,15 @@ pass, and the row that shows it stands in ``signoff/pending``.
        in the note on lag after overexposure. The cause is the bench model's empty photodiode
        node, which the transfer gate's overlap leaves in one of two states between lines, so the
        fix is a new photodiode model.
-     - ``lag`` bench at every corner, row lag (0.1 %). RUN_LAG Open, in ``signoff/pending``.
+     - ``lag`` bench at every corner, row lag (0.1 %). In the clean-clone CI run of a08a81e: 1.553 to 1.838 % of full scale at the four corners. Open, in ``signoff/pending``.
    * - R20
      - A supply step reached the sample through row select: a 50 mV step gave 23.6 mV at the
        column on a dark line at tt, because the dark column sat at the row-select ceiling.
      - medium
      - Bootstrapped row-select driver (rsdrv), row line about 0.43 V above VDD, so the follower
        sets the dark column at every corner.
-     - ``supply`` bench at every corner, row supply_step (0.2 V/V). RUN_SUPPLY
+     - ``supply`` bench at every corner, row supply_step (0.2 V/V). Met in the clean-clone CI run of a08a81e: 0.097 to 0.130 V/V (the sample moved 23.4 mV for a 50 mV step at tt in the
+       first run of the bench, against 94 mV before).
    * - R21
      - One cell held three blocks (bias, vocm divider, vocm buffer), and the OTA and CMFB were
        typed out by a generator with size sweeps.
@@ -211,7 +222,7 @@ pass, and the row that shows it stands in ``signoff/pending``.
      - vocmbuf is its own cell. The OTA and CMFB are ordinary schematics, and the generator
        types out only the capacitor array. All three are drawn in Magic.
      - LVS of the drawn OTA, CMFB and capacitor array against those schematics in
-       ``signoff/ota.toml``, ``signoff/cmfb.toml`` and ``signoff/caparray.toml``. RUN_LVS
+       ``signoff/ota.toml``, ``signoff/cmfb.toml`` and ``signoff/caparray.toml``. All three end SIGNOFF PASS in the clean-clone CI run of a08a81e.
    * - R22
      - The offset samples have a mean of about -0.45 mV at both gains, which the sigma rows do not
        show.
@@ -222,4 +233,4 @@ pass, and the row that shows it stands in ``signoff/pending``.
        testbench's 1 kOhm reference, which carries no capacitance. With 2.8 pF on vref the offset
        moved to +0.1 mV (see the note on the offset mean). The testbench keeps the plan's plain
        reference.
-     - ``offset`` at tt, 30 samples. RUN_OFFSET
+     - ``offset`` at tt, 30 samples. In the clean-clone CI run of a08a81e: sigma 0.236 and 0.126 mV, mean -0.242 and -0.287 mV at gains 1 and 4.

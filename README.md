@@ -52,46 +52,81 @@ extracted netlists (capacitance only). Their floorplans and matching are describ
 
 ## Results
 
-Every row below comes from one run, `signoff run signoff/dartcol.toml` as `.ci/run` ran it on a
-clean clone of commit 8c8da1f on 2026-12-25, at the four corners of the limits file (tt: 1.8 V, 27 C; ss_hot: 1.7 V, 85 C; ss_cold:
-1.7 V, -20 C; ff_cold: 1.9 V, -20 C). Every figure is from the schematic: the leaf cells are
-netlisted from xschem and nothing is laid out or extracted yet. Where a row runs at every corner,
-the worst corner is given and the range follows in brackets.
+Every row below comes from one run, `signoff run` on each configuration in `signoff/` as
+`.ci/run` ran it on a clean clone of commit a08a81e on 2026-12-25 (28 minutes on 8 cores), at the
+four corners of the limits file (tt: 1.8 V, 27 C; ss_hot: 1.7 V, 85 C; ss_cold: 1.7 V, -20 C;
+ff_cold: 1.9 V, -20 C). The OTA, the CMFB and the capacitor array are drawn, and every column
+bench simulates their extracted netlists (capacitance only); the bias, vocm buffer, pixel,
+drivers, column load and switches are schematics with estimated wire loads. "Extracted core"
+below means exactly that mix. Where a row runs at every corner, the worst corner is given and
+the range follows in brackets.
 
 | Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
-| function_g1_typ | at least 16 levels | 16 at tt | schematic | met |
-| function_g4_typ | at least 16 levels | 16 at tt | schematic | met |
-| function_g1 | at least 16 levels | 16 at every corner | schematic | met |
-| function_g4 | at least 16 levels | 16 at every corner | schematic | met |
-| settle | at most 200 ns | 199.45 ns at tt, 164.48 ns at ff_cold; no value at ss_hot and ss_cold (still 1.36 and 1.41 mV outside the 0.8 mV band when shs opens) | schematic | open, in `signoff/pending` |
-| settle_stretch | at most 120 ns (stretch) | 199.45 ns at tt | schematic | stretch, missed |
-| ota_gain | at least 60 dB | 62.17 dB at ss_hot (62.17 to 64.05) | schematic | met |
-| loop_pm_g1 | at least 60 deg | 86.31 deg at ss_cold (86.31 to 89.03) | schematic | met |
-| loop_pm_g4 | at least 60 deg | 91.88 deg at ss_hot (91.88 to 92.24) | schematic | met |
-| loop_pm_reset | at least 60 deg | 84.93 deg at ss_hot (84.93 to 86.81) | schematic | met |
-| cmfb_pm | at least 45 deg | 85.93 deg at tt (85.93 to 86.67), lowest of eight switch states | schematic | met |
-| offset_g1 | at most 1 mV | 0.214 mV, sigma of 30 samples at tt | schematic | met |
-| offset_g4 | at most 1 mV | 0.126 mV, sigma of 30 samples at tt | schematic | met |
-| read_noise | at most 300 uV | 265.18 uV at tt (an estimate from .noise and sampled kT/C, see the noise bench) | schematic | met |
-| read_noise_stretch | at most 200 uV (stretch) | 265.18 uV at tt | schematic | stretch, missed |
-| inl_g1 | at most 0.5 % | 0.154 % at tt (0.013 to 0.154) | schematic | met |
-| inl_g4 | at most 0.5 % | 0.278 % at ss_hot (0.050 to 0.278) | schematic | met |
-| power | at most 500 uW | 461.1 uW at tt | schematic | met |
-| startup | at most 5 us | 1.053 us at ss_cold (0 to 1.053, counted from the end of the supply ramp) | schematic | met |
+| function_g1_typ | at least 16 levels | 16 at tt | extracted core | met |
+| function_g4_typ | at least 16 levels | 16 at tt | extracted core | met |
+| function_g1 | at least 16 levels | 16 at every corner | extracted core | met |
+| function_g4 | at least 16 levels | 16 at every corner | extracted core | met |
+| settle | at most 200 ns | 134.28 ns at ss_hot (95.32 to 134.28) | extracted core | met |
+| settle_stretch | at most 120 ns (stretch) | 134.28 ns at ss_hot; 111.22 ns at tt and 95.32 ns at ff_cold meet it | extracted core | stretch, missed at ss_hot and ss_cold |
+| ota_gain | at least 60 dB | 62.27 dB at ss_hot (62.27 to 63.20) | extracted core | met |
+| loop_pm_g1 | at least 60 deg | 78.58 deg at ss_cold (78.58 to 82.79) | extracted core | met |
+| loop_pm_g4 | at least 60 deg | 86.91 deg at ss_cold (86.91 to 87.77) | extracted core | met |
+| loop_pm_reset | at least 60 deg | 78.19 deg at ss_cold (78.19 to 80.21) | extracted core | met |
+| cmfb_pm | at least 45 deg | 88.60 deg at ss_hot (88.60 to 92.90), lowest of eight switch states | extracted core | met |
+| offset_g1 | at most 1 mV | sigma 0.236 mV of 30 samples at tt; their mean is -0.242 mV | extracted core | met |
+| offset_g4 | at most 1 mV | sigma 0.126 mV of 30 samples at tt; their mean is -0.287 mV | extracted core | met |
+| read_noise | at most 300 uV | 267.57 uV at tt (an estimate from .noise and sampled kT/C, see the noise bench) | extracted core | met |
+| read_noise_stretch | at most 200 uV (stretch) | 267.57 uV at tt | extracted core | stretch, missed |
+| inl_g1 | at most 0.5 % | 0.131 % at tt (0.051 to 0.131) | extracted core | met |
+| inl_g4 | at most 0.5 % | 0.201 % at tt (0.049 to 0.201) | extracted core | met |
+| power | at most 500 uW | 460.7 uW at tt (bias and vocm buffer 126.8, column load 54.6, drivers 4.3, OTA and CMFB 274.9) | extracted core | met |
+| startup | at most 5 us | 1.065 us at ss_cold (0 to 1.065, counted from the end of the supply ramp) | schematic (bias) | met |
 | switch_ron (own) | at most 4 kOhm | 2.834 kOhm at ss_cold (0.968 to 2.834) | schematic | met |
-| first_line_cm_low (own) | at most 10 mV | 1.928 mV at ss_hot (0.291 to 1.928) | schematic | met |
-| first_line_cm_high (own) | at most 10 mV | 5.314 mV at ss_hot (0.415 to 5.314) | schematic | met |
-| colload_headroom (own) | at least 0.1 V | 0.540 V at ss_hot (0.540 to 0.768) | schematic | met |
-| tail_headroom (own) | at least 0.1 V | 0.348 V at ss_cold (0.348 to 0.643) | schematic | met |
-| gate_oxide (own) | at most 1.95 V | 1.937 V at ff_cold (1.766 to 1.937) | schematic | met |
+| first_line_cm_low (own) | at most 10 mV | 1.778 mV at ss_hot (0.319 to 1.778) | extracted core | met |
+| first_line_cm_high (own) | at most 10 mV | 5.940 mV at ss_hot (3.175 to 5.940) | extracted core | met |
+| colload_headroom (own) | at least 0.1 V | 0.359 V at ss_hot (0.359 to 0.677) | extracted core | met |
+| tail_headroom (own) | at least 0.1 V | 0.325 V at ss_cold (0.325 to 0.619) | extracted core | met |
+| gate_oxide (own) | at most 1.95 V | 1.919 V at ff_cold (1.756 to 1.919) | extracted core | met |
+| supply_step (own) | at most 0.2 V/V | 0.130 V/V at ff_cold (0.097 to 0.130) | extracted core | met |
+| function_g4_ff_hot_low (own) | at least 16 levels | 16 at ff, 1.7 V, 85 C | extracted core | met |
+| inl_g4_ff_hot_low (own) | at most 0.5 % | 0.401 % at ff, 1.7 V, 85 C | extracted core | met |
+| lag (own) | at most 0.1 % | 1.838 % at ss_hot (1.553 to 1.838) | extracted core | missed, in `signoff/pending` |
+| ota_block_gain (own, `signoff/ota.toml`) | at least 60 dB | 62.03 dB at ff_cold (62.03 to 64.97), OTA alone | extracted | met |
+| cmfb_sense_gain (own, `signoff/cmfb.toml`) | at least 0.845 | 0.898 at ff_cold (0.898 to 0.934), CMFB alone | extracted | met |
+| array_gain_error (own, `signoff/caparray.toml`) | at most 0.3 % | 0.193 % at ff_cold (0.150 to 0.193), array alone | extracted | met |
+| DRC and LVS of ota, cmfb, caparray | clean, match | clean in both decks, LVS match (areas 4270, 1130 and 10043 um2; wiring 544, 105 and 429 fF) | layout | met |
 | model_agree | | no model yet | | not built, in `signoff/pending` |
 | seq_bench, seq_reset | | no sequencer bench yet | | not built, in `signoff/pending` |
 | seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast | | the sequencer has not been through the flow | | not built, in `signoff/pending` |
 
-The planted circuit fault (`tests/faults/startup_off.patch`, the start-up device's gate tied to
-vss) was caught in the same run: with it applied to a copy, spec:startup fails. The run ended
-SIGNOFF OPEN: everything that failed is on the pending list. SIGNOFF OPEN is not a sign-off.
+The settling bench also prints the column's own settling time and the floating-diffusion follow
+ratio: col_settle_ns is 87.2, 104.6, 98.5 and 76.2 ns and fd_follow 0.079, 0.076, 0.080 and 0.082
+at tt, ss_hot, ss_cold and ff_cold, so the column now settles well inside the window and the
+amplifier's tail is what is left. The noise bench splits the 267.57 uV at tt into 208.2 uV of
+reset sampling, 126.3 uV of the OTA in the signal phase, 106.8 uV of the column, 23.7 uV of the
+bias and 18.4 uV of ADC sampling, with the reference and its 1 kOhm source printed apart (40.9 uV).
+
+The offset samples have a mean beside their sigma, about -0.24 mV at gain 1 and -0.29 mV at gain
+4. Most of it is systematic (-0.34 and -0.36 mV without mismatch, in an earlier run on the
+schematic OTA): when shr opens, the reset switches' charge splits differently on the pixel side,
+whose summing node looks into the 2.8 pF column, and on the reference side, which looks into the
+testbench's 1 kOhm source with no capacitance. See `doc/notes/offset-mean.md`.
+
+The planted faults were caught in the same run: the start-up device's gate tied to vss
+(`tests/faults/startup_off.patch`) fails spec:startup, and one pixel-side input unit of the
+capacitor array with its bottom plate on the reference side's net
+(`tests/faults/caparray_swapped_unit.patch`) fails LVS. The column's run ended SIGNOFF OPEN:
+everything that failed is on the pending list, and SIGNOFF OPEN is not a sign-off. The three
+drawn cells' configurations ended SIGNOFF PASS.
+
+The crossings of the specification's ranges were run once with `make crossings` on commit
+aaf62d6, before the CMFB's refresh capacitor was enlarged, and signoff's table and log are in
+`doc/crossings/`. Every block's shortest bench works at all four crossings (settle 92.6 to
+131.7 ns, OTA gain 60.31 dB at worst, at ff, 1.7 V, 85 C). One row of our own is missed there:
+the largest gate-oxide voltage reads 1.951 V at ss, 1.9 V, 85 C, 1 mV over 1.95 V, from a 51 mV
+undershoot of the reset gate at the start of its rising edge (`doc/notes/reset-gate-undershoot.md`).
+It is listed in `signoff/pending`.
 
 ## Running it
 
@@ -114,7 +149,7 @@ make test
 ```
 
 `.ci/run` installs what these need and then runs `make test`. The run of `.ci/run` behind the
-table above took 8 minutes on 8 cores, nearly all of it in `signoff run`. While working, run one
+table above took 28 minutes on 8 cores, nearly all of it in `signoff run signoff/dartcol.toml`. While working, run one
 bench at one corner, for example
 `signoff sim signoff/dartcol.toml settle --corner tt`.
 
