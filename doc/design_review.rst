@@ -159,8 +159,8 @@ pass, and the row that shows it stands in ``signoff/pending``.
      - ``settle`` at every corner, which now also prints the column's own settling time
        (col_settle_ns) and the FD follow ratio (fd_follow). Met in the clean-clone CI run of a08a81e: 111.22, 134.28, 127.46 and 95.32 ns at tt, ss_hot, ss_cold and ff_cold on the
        extracted core (col_settle_ns 87.2 to 104.6 ns, fd_follow 0.076 to 0.082), under the 170 ns
-       target on the schematic first (126.27 ns at ss_cold, 130.35 ns at ss_hot before the core was
-       extracted).
+       target on the schematic first (109.27, 129.27 and 124.88 ns at tt, ss_hot and ss_cold before
+       the core was extracted).
    * - R16
      - The bias drew 80.4 uA of the column's 256 uA at tt against 25 uA in the plan, with its
        lines mirrored at 1:2 to 1:2.5.
