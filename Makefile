@@ -69,3 +69,8 @@ test: all
 
 clean:
 	rm -rf build
+
+# The sequencer's testbench and reset test in Icarus
+.PHONY: seq
+seq:
+	sh tb/run_seq_tb.sh
