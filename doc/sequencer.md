@@ -1,0 +1,128 @@
+# Sequencer
+
+The sequencer (`rtl/sequencer.sv`) makes the nine phases of the column from a 100 MHz clock. A
+row start runs one line of 100 counts (1 µs), and a decoder turns the count into the phases,
+which leave the block as one registered vector. Between lines the sequencer idles with the row
+selected and its pixel in reset, the amplifier in reset and the CMFB refreshing, so the next line
+can start at any time. The array shares one sequencer, and in ngspice it runs through d_cosim and
+Icarus.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 100 MHz clock, one count a period |
+| rst_n | input | 1 | asynchronous reset, active low |
+| row_start | input | 1 | starts a line, one clock wide |
+| gain4 | input | 1 | gain of the line (1 for gain 4, 0 for gain 1), sampled with the row start |
+| phase | output | 9 | phases, bit 0 to 8: rs, rst, tx, shr, cfr, gsel, shs, cm1, cm2 |
+
+## Line timing
+
+Count 0 begins on the clock edge that samples the row start, and each phase changes on the clock
+edge that begins its count.
+
+| Phase | Bit | High from count | Low at count |
+|---|---|---|---|
+| rs | 0 | 1 | 0 of the next line |
+| rst | 1 | 99 | 14 of the next line |
+| tx | 2 | 43 | 46 |
+| shr | 3 | 1 | 40 |
+| cfr | 4 | 1 | 41 |
+| gsel | 5 | changes at 2 (high for gain 1) | |
+| shs | 6 | 20 | 65 |
+| cm1 | 7 | 2, 6, 10 ... 30, one count each | |
+| cm2 | 8 | 4, 8, 12 ... 32, one count each | |
+
+At count 0, shr and cfr keep the value they had, so a line started from idle keeps the amplifier
+in reset and a line that follows another keeps it open until count 1. gsel keeps the previous
+line's gain until count 2, where shr is high.
+
+Two phases differ from the line timing of the Dartcol architecture. rs stays high through
+count 99 and falls at count 0, so the column sits at its reset level while idle, and the switch
+to the next row is one count long. rst rises at count 99 instead of 4 and stays high through
+count 13, so floating diffusion is held at VDD whenever rs is low. When both changed in the same
+count, the follower's source jumped as its current stopped and carried floating diffusion 0.1 V
+above VDD before the reset device turned on.
+
+The phases that must not overlap are at least one count apart: cm1 and cm2, and tx with each of
+rst, shr, cfr, cm1 and cm2. shr opens one count before cfr.
+
+## Idle, start-up and reset
+
+While no line runs, rs, rst, shr and cfr are high, tx and shs are low, and gsel keeps its value.
+cm1 is high one count after the sequencer goes idle and cm2 two counts later, every four counts.
+
+rst_n puts the phases in this idle state at once, with gsel low (gain 4), and restarts the
+start-up wait. After rst_n is released the sequencer ignores row starts until 40 idle refreshes
+have run, which is 160 counts (1.6 µs). A row start sampled on the 160th rising clock edge after
+the release is the first one accepted. Note that count 0 of that line takes the place of the 40th
+idle cm2 pulse, so 40 cm1 pulses and 39 cm2 pulses precede it.
+
+## Row starts
+
+A row start is accepted while the sequencer is idle (after the start-up wait) or in count 99,
+which runs the next line back to back. A row start in any other count is ignored. A line with no
+row start in its count 99 returns the sequencer to idle. gain4 is sampled only with the accepted
+row start, so it may change during the line.
+
+## Testbench
+
+The testbench (`tb/seq_tb.sv`) drives the column model (`model/dartcol_model.sv`, ideal
+parameters) with the sequencer. A behavioural pixel in the testbench drives the column line. Its
+floating diffusion resets to 1.5 V through rst, tx moves the row's photodiode signal onto it with
+a 2 ns time constant, and the column follows floating diffusion less 0.77 V with a 12 ns time
+constant while rs is high and falls towards 0.2 V while rs is low. Each fall of rs selects the
+next row, whose light is taken from a table of 16 values between 0 and 190 mV of column swing.
+
+The stimulus is fixed and counted in clocks. It covers the following cases:
+
+- row starts on clocks 1, 80 and 159 after the release of rst_n, which must be ignored, and the
+  first line on clock 161
+- row starts at counts 50 and 98 of a line, and at count 10 of the next, which must be ignored
+- a line with no row start behind it, 38 idle counts, and a row start on the first idle count
+- lines back to back with the gain changed from line to line (4 then 1, and 1, 4, 4, 1, 4),
+  and gain4 changed during a line
+- rst_n asserted between clock edges at count 57, and the start-up wait again, with a row start
+  on clock 158 ignored and one on clock 160 accepted
+
+A reference written from the timing table above follows the row starts and gives the expected
+phase vector for each count. The testbench checks, in the middle of each count:
+
+| Check | Counted as |
+|---|---|
+| every phase against the reference | one failure for each wrong bit in each count |
+| the pairs that must not overlap, at least one count apart | one failure for each pair and count |
+| gsel changes only while shr is high, and shr opens before cfr | one failure each |
+| the model's sample at count 65 within 0.5 mV of the line's gain times its light | one failure for each line |
+| the model's gain equals the gain asked for with the row start | one failure for each line |
+| at least 40 idle cm1 pulses before the first line after a reset | one failure |
+| the idle phases 1 ns after rst_n falls | one failure |
+
+The reset test (`tb/seq_reset_tb.sv`) starts with the clock, rst_n, row_start and gain4 all
+unknown, and asserts rst_n before the first clock edge, with row_start and gain4 still unknown.
+It then asserts rst_n in each of the 100 counts of a line, at both gains, from idle and back to
+back, at offsets from 0 to 9 ns after the clock edge, and sets row_start and gain4 unknown while
+rst_n is held. From the first assertion on it checks the outputs 1 ns after every clock edge and
+after every assertion, and counts each check that finds an unknown bit.
+
+Note that rst_n must fall before the first clock edge. A clock edge while rst_n is unknown takes
+the else branch of the flip-flops' reset test in simulation, which can clear a register that the
+reset leaves out.
+
+## Running the benches
+
+`tb/run_seq_tb.sh` compiles and runs both benches and prints `failures` and `unknown_outputs`.
+It exits with an error and prints no figure when a bench does not compile, stops with an error,
+or does not reach its end (each bench stops itself after a fixed number of clocks). Both figures
+are judged by the rows seq_bench and seq_reset as the bench seq_tb. `make seq` runs the script
+alone.
+
+| Run | failures | unknown_outputs |
+|---|---|---|
+| `signoff sim signoff/dartcol.toml seq_tb --corner tt` | 0 | 0 |
+| the same, in a copy with the planted transfer-window fault | 11 | 0 |
+
+The first run sampled 10 lines and made 53861 reset checks. The planted fault
+(`tests/faults/seq_tx_window.patch`) ends tx at count 47, and the testbench counts one wrong tx
+bit in each of the 11 lines that reach count 46.
