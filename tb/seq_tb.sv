@@ -170,12 +170,11 @@ module seq_tb;
   // reference line state
   logic [8:0] expected;
   logic expect_running;
-  logic expect_from_idle;
   logic expect_gain4;
   int expect_count;
   int expect_idle_count;
   int clocks_since_reset;
-  int line_index;
+  int line_index = -1;
   real line_light;
   logic accept;
 
@@ -199,7 +198,6 @@ module seq_tb;
           (!expect_running || expect_count == LINE_COUNTS - 1);
 
       if (accept) begin
-        expect_from_idle = !expect_running;
         expect_running = 1'b1;
         expect_count = 0;
         expect_gain4 = gain4;
@@ -218,8 +216,6 @@ module seq_tb;
       else expected = idle_phase(expect_idle_count, expected);
     end
   end
-
-  initial line_index = -1;
 
   // checks, in the middle of each count
   logic [8:0] previous;
