@@ -67,5 +67,10 @@ test: all
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
+# The sequencer through the kit's OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	bash flow/seq_flow.sh
+
 clean:
 	rm -rf build
