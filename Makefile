@@ -5,7 +5,7 @@ export PDK_ROOT PDK
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layout test pattern crossings clean
+.PHONY: all netlists cosim layout test pattern crossings model-records plots clean
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
@@ -56,6 +56,29 @@ crossings: all
 	  --out build/crossings >build/crossings.log 2>&1
 	cp build/crossings.log doc/crossings/run.log
 	cp build/crossings/spec/table.md doc/crossings/table.md
+
+# Long records on the fitted model, outside CI: the model bench at every corner, then the
+# 256-level sweep at both gains and 1000 dark rows at gain 4 on each corner's fit, kept in
+# doc/model/ whatever they say.
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+model-records: all
+	@mkdir -p doc/model
+	-signoff sim signoff/dartcol.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) \
+	  --out build/model-records >build/model-records.log 2>&1
+	cp build/model-records.log doc/model/model-run.log
+	python3 model/records.py doc/model/records.md \
+	  $(addprefix build/model-records/spec/model/,$(MODEL_CORNERS))
+
+# Datasheet plots from the last `make test` run, and the layouts
+plots: layout
+	python3 doc/plots.py build/signoff/dartcol/spec doc/plots
+	for cell in ota cmfb caparray; do \
+	  $(PYTHON_EXE) layout/snapshot.py build/layout/$$cell.gds doc/layout-$$cell.png || exit 1; \
+	done
 
 # The test command: our own tests, then signoff on every configuration, then what stays open
 test: all

@@ -16,18 +16,12 @@ vsupply vdd_source 0 {vdd}
 * Zero unless a deck alters its waveform to step the supply.
 vdisturb vdd vdd_source pwl(0 0 1 0)
 
-* clock, reset and controls through 50 Ohm with 0.5 ns edges
-vclk clk_source 0 pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)
-rclk clk_source clk 50
-
-* Clock input and its wire, 0.5 pF. Without it the clock's corners land on the bridge's
-* events and ngspice stops with a timestep too small.
-cclk clk 0 0.5p
+* reset and controls through 50 Ohm with 0.5 ns edges
 vrstn rstn_source 0 pwl(0 0 50n 0 50.5n {vdd})
 rrstn rstn_source rstn 50
 rrow row_source row 50
 rgain gain_source gain4 50
-xsequencer clk rstn row gain4 rs rst tx shr cfr gsel shs cm1 cm2 vdd 0 seqdrv
+xsequencer rstn row gain4 rs rst tx shr cfr gsel shs cm1 cm2 vdd 0 seqdrv
 
 * The operating point is solved as the column sits after a long idle, the moment before the
 * sequencer's reset raises rst: rs, shr and cfr high, floating diffusion at VDD, and the reset

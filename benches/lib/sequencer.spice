@@ -1,9 +1,19 @@
 * Sequencer in Icarus through d_cosim, with its bridges
 * The bit order of the d_cosim output is the RTL vector from its top bit down.
-.subckt seqdrv clk rst_n row_start gain4 rs rst tx shr cfr gsel shs cm1 cm2 vdd vss
+.subckt seqdrv rst_n row_start gain4 rs rst tx shr cfr gsel shs cm1 cm2 vdd vss
 
-* clock and controls in
-ain [clk rst_n row_start gain4] [dclk drst_n drow dgain4] seq_in
+* 100 MHz clock
+* The clock reaches nothing but the sequencer, so it is made on the digital side. As an analog
+* source through the adc_bridge, its four breakpoints a period held the column's time step down
+* and the runs took about 60 % longer. Its rising edges reach the sequencer 1.27 ns into each
+* period, where the analog clock's did.
+aclock clock_rate dclk clock
+vclock_rate clock_rate 0 0.5
+.model clock d_osc(cntl_array=[0 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase=134.3
++ rise_delay=0.1n fall_delay=0.1n)
+
+* controls in
+ain [rst_n row_start gain4] [drst_n drow dgain4] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 aseq [dclk drst_n drow dgain4] [dcm2 dcm1 dshs dgsel dcfr dshr dtx drst drs] seq_rtl

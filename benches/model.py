@@ -1,0 +1,347 @@
+#!/usr/bin/env python3
+"""Fit the real-number column model at one corner and compare it with the whole column.
+
+The fit runs the column amplifier alone (benches/model/fit.sp) and the noise deck, both on the
+cells signoff gives for the corner. The comparison runs the whole column at 8 light levels
+(benches/model/compare.sp), then replays its column line into the model in Icarus and prints
+the largest difference of the settled samples as agree_mv, with every fitted parameter.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LINE_US = 1.0
+HOLD_NS = 20.0
+FIT_LINES = {4: (0, 1, 2), 1: (3, 4, 5)}
+TAU_LINES = {4: 1, 1: 4}
+SLEW_LINE = 2
+COMPARE_LINES = range(1, 9)
+TAU_BAND = (0.005, 0.3)
+START_S = 100e-9
+
+# The switch drivers put a spike of up to 0.7 mV on the column within a nanosecond of the shr
+# and shs edges, so the model's levels are read 5 ns ahead of each edge, where it is steady.
+LEVEL_BEFORE_S = 5e-9
+
+
+class ModelError(Exception):
+    pass
+
+
+# decks
+
+def flatten(path, seen=()):
+    """The deck with every `.include $ROOT/...` typed in and $ROOT spelled out."""
+    if path in seen:
+        raise ModelError(f"{path} includes itself")
+    lines = []
+    with open(path) as deck:
+        for line in deck:
+            match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
+            if match:
+                lines.extend(flatten(os.path.join(ROOT, match.group(1)), seen + (path,)))
+            else:
+                lines.append(line.replace("$ROOT", ROOT))
+    return lines
+
+
+def write_deck(folder, name, source):
+    body = flatten(os.path.join(ROOT, source))
+    title, rest = body[0], body[1:]
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as out:
+        out.write(title)
+        out.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
+        out.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
+        out.writelines(rest)
+    return deck
+
+
+def run_ngspice(folder, deck):
+    log = os.path.splitext(deck)[0] + ".log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    text = open(log).read()
+    if status != 0 or re.search(r"^\s*(Error|error:|.*simulation\(s\) aborted)", text, re.MULTILINE):
+        raise ModelError(f"ngspice failed on {os.path.basename(deck)}, see {log}")
+    return text
+
+
+def read_table(path, names):
+    """wrdata's columns (time, value) per vector, as one time list and a list per name."""
+    time, columns = [], {name: [] for name in names}
+    with open(path) as table:
+        for row in table:
+            words = row.split()
+            if not words:
+                continue
+            if len(words) != 2 * len(names):
+                raise ModelError(f"garbled row in {path}: {row.strip()}")
+            values = [float(word) for word in words]
+            time.append(values[0])
+            for index, name in enumerate(names):
+                columns[name].append(values[2 * index + 1])
+    if len(time) < 100:
+        raise ModelError(f"{path} holds {len(time)} rows")
+    return time, columns
+
+
+# measurements on a table
+
+def value_at(time, values, instant):
+    """Linear interpolation, which fails outside the table."""
+    if instant < time[0] or instant > time[-1]:
+        raise ModelError(f"{instant:.4g} s lies outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = 0.0 if span == 0 else (instant - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def falling_edges(time, values, threshold, after=START_S):
+    """Falling crossings from `after` on: the bridges start from 0 and reach the idle phases
+    within a few ns, which must not count as an edge."""
+    edges = []
+    for index in range(1, len(time)):
+        if time[index] < after:
+            continue
+        if values[index - 1] >= threshold > values[index]:
+            share = (values[index - 1] - threshold) / (values[index - 1] - values[index])
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return edges
+
+
+def lines_of(time, columns, vdd):
+    """Each line's reset and signal levels, gain, sample and amplify window."""
+    half = vdd / 2
+    shr_edges = falling_edges(time, columns["shr"], half)
+    shs_edges = falling_edges(time, columns["shs"], half)
+    cfr_edges = falling_edges(time, columns["cfr"], half)
+    if not shr_edges or len(shr_edges) != len(shs_edges) or len(cfr_edges) != len(shr_edges):
+        raise ModelError(f"{len(shr_edges)} shr, {len(cfr_edges)} cfr and "
+                         f"{len(shs_edges)} shs edges do not pair into lines")
+    lines = []
+    for shr, cfr, shs in zip(shr_edges, cfr_edges, shs_edges):
+        if not shr < cfr < shs < shr + LINE_US * 1e-6:
+            raise ModelError(f"phases out of order in the line at {shr:.4g} s")
+        gsel = value_at(time, columns["gsel"], shr)
+        hold = shs + HOLD_NS * 1e-9
+        lines.append({
+            "shr": shr, "cfr": cfr, "shs": shs,
+            "gain": 1 if gsel > half else 4,
+            "reset": value_at(time, columns["col"], shr - LEVEL_BEFORE_S),
+            "signal": value_at(time, columns["col"], shs - LEVEL_BEFORE_S),
+            "sample": value_at(time, columns["outp"], hold) - value_at(time, columns["outn"], hold),
+        })
+    return lines
+
+
+# fits
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(matrix[index]) + [vector[index]] for index in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise ModelError("the fit is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for index in range(column, size + 1):
+                rows[row][index] -= factor * rows[column][index]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][index] * result[index] for index in range(row + 1, size))
+        result[row] = (rows[row][size] - known) / rows[row][row]
+    return result
+
+
+def fit_static(points, gain):
+    """sample = a1 x + a2 x^2 + gain vos, x = gain (reset - signal), least squares."""
+    if len(points) < 3:
+        raise ModelError(f"gain {gain} has {len(points)} points, the fit needs 3")
+    basis = [(x, x * x, 1.0) for x, _ in points]
+    normal = [[sum(row[i] * row[j] for row in basis) for j in range(3)] for i in range(3)]
+    right = [sum(row[i] * sample for row, (_, sample) in zip(basis, points)) for i in range(3)]
+    a1, a2, constant = solve(normal, right)
+    return {"a1": a1, "a2": a2, "vos": constant / gain}
+
+
+def target_of(static, gain, reset, column):
+    x = gain * (reset - column)
+    return static["a1"] * x + static["a2"] * x * x + gain * static["vos"]
+
+
+def fit_tau(time, columns, line, static):
+    """dv/dt = (target - v) / tau by least squares through the origin, over the part of the
+    amplify phase where the error lies between TAU_BAND of the step."""
+    gain = line["gain"]
+    start = time.index(next(t for t in time if t >= line["cfr"] + 2e-9))
+    stop = time.index(next(t for t in time if t >= line["shs"]))
+    final = target_of(static, gain, line["reset"], line["signal"])
+    start_value = columns["otap"][start] - columns["otan"][start]
+    step = abs(final - start_value)
+    if step < 0.05:
+        raise ModelError(f"the step of {step:.3g} V is too small for a time constant")
+    numerator = denominator = 0.0
+    used = 0
+    for index in range(start + 1, stop - 1):
+        vod = columns["otap"][index] - columns["otan"][index]
+        error = target_of(static, gain, line["reset"], columns["col"][index]) - vod
+        if not TAU_BAND[0] * step <= abs(error) <= TAU_BAND[1] * step:
+            continue
+        slope = ((columns["otap"][index + 1] - columns["otan"][index + 1])
+                 - (columns["otap"][index - 1] - columns["otan"][index - 1])) \
+            / (time[index + 1] - time[index - 1])
+        numerator += error * error
+        denominator += error * slope
+        used += 1
+    if used < 20 or denominator <= 0:
+        raise ModelError(f"no settling tail to fit at gain {gain} ({used} points)")
+    return 1e9 * numerator / denominator
+
+
+def fit_slew(time, columns, line):
+    """Largest rate of the differential output over 2 ns, in V/ns."""
+    start = time.index(next(t for t in time if t >= line["cfr"]))
+    stop = time.index(next(t for t in time if t >= line["shs"]))
+    best = 0.0
+    for index in range(start, stop):
+        later = index
+        while later < stop and time[later] - time[index] < 2e-9:
+            later += 1
+        if later == index:
+            continue
+        change = (columns["otap"][later] - columns["otan"][later]) \
+            - (columns["otap"][index] - columns["otan"][index])
+        best = max(best, abs(change) / ((time[later] - time[index]) * 1e9))
+    if best <= 0:
+        raise ModelError("the output never moves")
+    return best
+
+
+def read_figure(text, name):
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ModelError(f"expected one {name} in the noise run, found {len(found)}")
+    return float(found[0])
+
+
+# model in Icarus
+
+def run_model(folder, parameters, time, column):
+    replay = os.path.join(folder, "vcol.txt")
+    with open(replay, "w") as out:
+        instant = 0.0
+        while instant <= time[-1]:
+            out.write(f"{instant * 1e9:.3f} {value_at(time, column, instant):.7f}\n")
+            instant += 1e-9
+    binary = os.path.join(folder, "replay.vvp")
+    sources = [os.path.join(ROOT, "model", name) for name in ("replay_tb.sv", "dartcol_model.sv")]
+    sources.append(os.path.join(ROOT, "rtl", "sequencer.sv"))
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources,
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise ModelError(f"iverilog failed: {compiled.stderr.strip()}")
+    arguments = [f"+{name}={value:.9g}" for name, value in parameters.items()]
+    arguments += [f"+replay={replay}", f"+lines={len(COMPARE_LINES) + 1}"]
+    result = subprocess.run(["vvp", "-n", binary] + arguments, capture_output=True, text=True,
+                            cwd=folder)
+    with open(os.path.join(folder, "model.log"), "w") as out:
+        out.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "replay done" not in result.stdout:
+        raise ModelError("the model run did not finish, see model.log")
+    samples = {}
+    for row in result.stdout.splitlines():
+        words = row.split()
+        if words[:1] == ["sample"]:
+            samples[int(words[1])] = float(words[3])
+    return samples
+
+
+def model_parameters(statics, taus, slew, noise_uv):
+    parameters = {}
+    for gain in (4, 1):
+        parameters[f"a1_g{gain}"] = statics[gain]["a1"]
+        parameters[f"a2_g{gain}"] = statics[gain]["a2"]
+        parameters[f"vos_g{gain}"] = statics[gain]["vos"]
+        parameters[f"tau_g{gain}_ns"] = taus[gain]
+    parameters["slew_v_per_ns"] = slew
+    parameters["noise_uv"] = noise_uv
+    return parameters
+
+
+def agreement(transistor_lines, model_samples):
+    worst = 0.0
+    for index in COMPARE_LINES:
+        if index not in model_samples:
+            raise ModelError(f"the model gave no sample for line {index}")
+        worst = max(worst, abs(model_samples[index] - transistor_lines[index]["sample"]))
+    return 1e3 * worst
+
+
+NAMES = ["col", "otap", "otan", "outp", "outn", "shr", "cfr", "shs", "gsel"]
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        run_ngspice(folder, write_deck(folder, "fit", "benches/model/fit.sp"))
+        time, columns = read_table(os.path.join(folder, "fit.dat"), NAMES)
+        fit_lines = lines_of(time, columns, vdd)
+        if len(fit_lines) != 6:
+            raise ModelError(f"the fit run has {len(fit_lines)} lines, not 6")
+        statics, taus = {}, {}
+        for gain, indices in FIT_LINES.items():
+            if any(fit_lines[index]["gain"] != gain for index in indices):
+                raise ModelError(f"lines {indices} of the fit run are not all at gain {gain}")
+            points = [(gain * (fit_lines[i]["reset"] - fit_lines[i]["signal"]),
+                       fit_lines[i]["sample"]) for i in indices]
+            statics[gain] = fit_static(points, gain)
+            taus[gain] = fit_tau(time, columns, fit_lines[TAU_LINES[gain]], statics[gain])
+        slew = fit_slew(time, columns, fit_lines[SLEW_LINE])
+
+        noise_text = run_ngspice(folder, write_deck(folder, "noise", "benches/noise.sp"))
+        noise_uv = read_figure(noise_text, "read_noise_uv")
+
+        run_ngspice(folder, write_deck(folder, "compare", "benches/model/compare.sp"))
+        time, columns = read_table(os.path.join(folder, "compare.dat"), NAMES)
+        compare_lines = lines_of(time, columns, vdd)
+        if len(compare_lines) != len(COMPARE_LINES) + 1:
+            raise ModelError(f"the comparison run has {len(compare_lines)} lines")
+        parameters = model_parameters(statics, taus, slew, noise_uv)
+        samples = run_model(folder, {**parameters, "noise_uv": 0.0}, time, columns["col"])
+        agree = agreement(compare_lines, samples)
+    except (OSError, ValueError, StopIteration, ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for index in COMPARE_LINES:
+        line = compare_lines[index]
+        print(f"level {index}: dvcol {1e3 * (line['reset'] - line['signal']):.3f} mV, "
+              f"transistors {1e3 * line['sample']:.3f} mV, model {1e3 * samples[index]:.3f} mV")
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    for gain in (4, 1):
+        print(f"gain_g{gain} = {gain * statics[gain]['a1']:.5f}")
+        print(f"vos_g{gain}_mv = {1e3 * statics[gain]['vos']:.4f}")
+    print(f"agree_mv = {agree:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
