@@ -109,6 +109,11 @@ def main(argv):
             table.append(f"| {corner} | failed: {error} | | | | |")
             status = 1
     with open(out_path, "w") as out:
+        out.write("Model records of `make model-records`: each corner's parameters come from its run of\n"
+                  "`signoff sim signoff/dartcol.toml model`, whose log is model-run.log beside this file.\n"
+                  f"INL is against a best-fit line over {SWEEP_LEVELS} evenly spaced levels to full scale "
+                  f"(300 mV of column at gain 1,\n200 mV at gain 4). The noise record is {NOISE_ROWS} "
+                  f"dark rows at gain 4 with seed {NOISE_SEED}, referred to the column.\n\n")
         out.write("\n".join(table) + "\n")
     print("\n".join(table))
     return status

@@ -63,9 +63,10 @@ module records_tb;
     vcol = vcol + (level - vcol) * (1.0 - $exp(-0.5 / COLUMN_TAU_NS));
   end
 
+  // the first negedge comes from reset, before any line
   always @(negedge phase[6]) begin
     #1;
-    $display("line %0d %.7f %.7f", line, swing, sample);
+    if (line >= 0) $display("line %0d %.7f %.7f", line, swing, sample);
     if (line == lines - 1) $finish;
   end
 

@@ -60,9 +60,10 @@ module replay_tb;
 
   always @(negedge phase[3]) line = line + 1;
 
+  // the first negedge comes from reset, before any line
   always @(negedge phase[6]) begin
     #1;
-    $display("sample %0d gain%0d %.7f", line, gain4_line ? 4 : 1, sample);
+    if (line >= 0) $display("sample %0d gain%0d %.7f", line, gain4_line ? 4 : 1, sample);
     if (line == lines - 1) begin
       $display("replay done");
       $finish;
