@@ -179,7 +179,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 0 0 0 {name=l_M8g lab=inb}
+C {devices/lab_pin.sym} 1100 0 0 0 {name=l_M8g lab=inbd}
 C {devices/lab_pin.sym} 1140 -30 0 1 {name=l_M8t lab=mid}
 C {devices/lab_pin.sym} 1140 30 0 1 {name=l_M8b lab=vss}
 C {devices/lab_pin.sym} 1140 0 0 1 {name=l_M8w lab=vss}
@@ -195,3 +195,78 @@ C {devices/lab_pin.sym} 1540 -20 0 0 {name=l_cwbootb lab=vss}
 C {devices/capa.sym} 1620 -50 0 0 {name=cwout value=10f m=1}
 C {devices/lab_pin.sym} 1620 -80 0 0 {name=l_cwoutt lab=out}
 C {devices/lab_pin.sym} 1620 -20 0 0 {name=l_cwoutb lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M9
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l_M9g lab=inb}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l_M9t lab=inx}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l_M9b lab=vdd}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l_M9w lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M10
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l_M10g lab=inb}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l_M10t lab=inx}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l_M10b lab=vss}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l_M10w lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 280 200 0 0 {name=M11
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 200 0 0 {name=l_M11g lab=inx}
+C {devices/lab_pin.sym} 300 170 0 1 {name=l_M11t lab=inbd}
+C {devices/lab_pin.sym} 300 230 0 1 {name=l_M11b lab=vdd}
+C {devices/lab_pin.sym} 300 200 0 1 {name=l_M11w lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 280 300 0 0 {name=M12
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 300 0 0 {name=l_M12g lab=inx}
+C {devices/lab_pin.sym} 300 270 0 1 {name=l_M12t lab=inbd}
+C {devices/lab_pin.sym} 300 330 0 1 {name=l_M12b lab=vss}
+C {devices/lab_pin.sym} 300 300 0 1 {name=l_M12w lab=vss}
+T {pull-down delay. M8 lets go of out two gate delays
+after inb falls, so the overlap of M6 can't pull the
+reset line below vss at the start of its rising edge} -120 140 0 0 0.25 0.25 {}

@@ -12,4 +12,17 @@ Two tries did not move it, both in scratch copies of the same run:
 | kick pull-up M3 at L = 0.3 um (slower kick) | 1.954 V |
 | Cb 6 x 6 um instead of 6.5 x 6.5 um (smaller boost) | 1.951 V |
 
-The fix is at the start of the edge, by keeping the pull-down on until inb has finished falling or by holding the reset line with more capacitance, as a row line across an array would. Neither is built yet, so the case is listed in `signoff/pending`.
+The third try kept the pull-down on until inb has finished falling. M8 now takes its gate from
+two minimum inverters behind inb (M9 to M12), so the reset line is still held by M7 and M8 while
+M6's overlap pulls on it, and M8 lets go about two gate delays later. That moved it, and it is
+built:
+
+| Change | gox_max_v at ss, 1.9 V, 85 C |
+|---|---|
+| pull-down gate delayed by two inverters | 1.9285 V |
+
+The headroom bench at the four crossings of `sweeps/crossings.toml` (`signoff sim
+sweeps/crossings.toml headroom --corner C`) then read 1.9285 V at ss, 1.9 V, 85 C, 1.9239 V at
+ff, 1.9 V with low passives, and 1.72 to 1.74 V at the two 1.7 V crossings, and the same bench on
+the unchanged driver read 1.951 V at ss, 1.9 V, 85 C again. At ff_cold it reads 1.9244 V. The
+table in doc/crossings/ is from the full crossings run of aaf62d6, before this change.
