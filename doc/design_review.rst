@@ -234,3 +234,36 @@ pass, and the row that shows it stands in ``signoff/pending``.
        moved to +0.1 mV (see the note on the offset mean). The testbench keeps the plan's plain
        reference.
      - ``offset`` at tt, 30 samples. In the clean-clone CI run of a08a81e: sigma 0.236 and 0.126 mV, mean -0.242 and -0.287 mV at gains 1 and 4.
+
+   * - R23
+     - The column carries a spike of up to 0.65 mV within a nanosecond of the shr edge (0.15 to
+       0.19 mV at shs), from the phase drivers' edges through the summing nodes and Cin. A level
+       read at the crossing lands partly on it, by an amount that depends on ngspice's time
+       points. The first model comparison missed by 2.09 mV from it.
+     - medium
+     - The model bench reads both column levels 5 ns ahead of each edge, in the fit and in the
+       comparison. The CDS, offset and lag benches still read at the crossings, as their
+       definition in the plan says, so part of the offset mean (R22) and the scatter of about
+       1.5 mV in the gain-4 samples against 4 delta-vcol come from the spike. Not changed in
+       those benches (see the note on the column's edge spike).
+     - ``model`` at every corner, row model_agree (2 mV).
+   * - R24
+     - The CI run would pass 30 minutes once the model, the slice and the flow joined it. The
+       column benches were held to short time steps by the analog clock's four breakpoints a
+       period (cds_g4 at tt took 364, 316 and 304 s with a maximum step of 0.2, 0.5 and 1 ns).
+     - medium
+     - The clock drives only the sequencer in Icarus, so it is made on the digital side by a
+       d_osc, with its edges where the analog clock's reached the sequencer. The phases still
+       enter the column through the bridges, 0.3 ns edges and 1.5 kOhm (see the note on the
+       digital clock).
+     - The offset bench at tt without mismatch: 117.9 s before and 72.6 s after, offsets within
+       0.02 mV. The CI run's time is in the README.
+   * - R25
+     - The reset gate dipped 51 mV below vss at the start of its rising edge at ss, 1.9 V, 85 C,
+       which put 1.951 V across the reset device's oxide.
+     - medium
+     - The reset driver's pull-down takes its gate from two inverters behind inb, so it holds
+       the reset line until the pass device's overlap has pulled on it (see the note on the
+       reset-gate undershoot).
+     - ``headroom`` at the four crossings of ``sweeps/crossings.toml``: 1.9285 V at worst, at
+       ss, 1.9 V, 85 C. Row gate_oxide at every CI corner.

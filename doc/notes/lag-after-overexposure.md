@@ -37,4 +37,14 @@ The cause lies in the photodiode model's empty node, which sits in one of two st
 
 Attempt 6 with the transfer-gate high level 0.3 or 0.5 V below VDD gave 0.01 % at tt, 1.6 to 1.8 % at ss, 85 C and 0.00 to 0.56 % at the cold corners. A cempty of 0.05 or 0.02 fF stopped the transient with a timestep too small. None of these is built, and the lag row stays unmet.
 
-A fix starts in the photodiode model, as the note on its empty-node states describes.
+A seventh attempt gave the photodiode model a restoring conductance that pulls the empty node
+back to 0.45 V with a time constant of about 200 ns and fades out below the knee, so the node
+would start every line from the same level without any change to the well's charge. The lag bench
+(`signoff sim signoff/dartcol.toml lag --corner tt` and `--corner ss_hot`, on a scratch copy)
+then read 2.12 % and 2.13 %, worse than without it, while the second dark line after the bright
+one read 0.06 to 0.15 %. The first dark line still takes the charge that the falling tx edge
+pushes into the well: from the end of a bright transfer the edge drives the node below the knee,
+where the well's 40 fF swallows what the 0.2 fF overlap moves, and the restoring conductance is
+off there by design. It is not built. What the model still lacks is an empty node that the
+transfer gate's edges cannot drive into the well, as a depleted pinned diode's potential can't be.
+
