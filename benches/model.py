@@ -5,6 +5,7 @@ The fit runs the column amplifier alone (benches/model/fit.sp) and the noise dec
 cells signoff gives for the corner. The comparison runs the whole column at 8 light levels
 (benches/model/compare.sp), then replays its column line into the model in Icarus and prints
 the largest difference of the settled samples as agree_mv, with every fitted parameter.
+`model.py fit` prints the fit alone.
 """
 
 import math
@@ -296,24 +297,46 @@ def agreement(transistor_lines, model_samples):
 NAMES = ["col", "otap", "otan", "outp", "outn", "shr", "cfr", "shs", "gsel"]
 
 
-def main():
+def fit(folder, vdd):
+    """Gain, bend and offset at each gain, time constants and slew, from the amplifier alone."""
+    run_ngspice(folder, write_deck(folder, "fit", "benches/model/fit.sp"))
+    time, columns = read_table(os.path.join(folder, "fit.dat"), NAMES)
+    fit_lines = lines_of(time, columns, vdd)
+    if len(fit_lines) != 6:
+        raise ModelError(f"the fit run has {len(fit_lines)} lines, not 6")
+    statics, taus = {}, {}
+    for gain, indices in FIT_LINES.items():
+        if any(fit_lines[index]["gain"] != gain for index in indices):
+            raise ModelError(f"lines {indices} of the fit run are not all at gain {gain}")
+        points = [(gain * (fit_lines[i]["reset"] - fit_lines[i]["signal"]),
+                   fit_lines[i]["sample"]) for i in indices]
+        statics[gain] = fit_static(points, gain)
+        taus[gain] = fit_tau(time, columns, fit_lines[TAU_LINES[gain]], statics[gain])
+    return statics, taus, fit_slew(time, columns, fit_lines[SLEW_LINE])
+
+
+def print_fit(parameters, statics):
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    for gain in (4, 1):
+        print(f"gain_g{gain} = {gain * statics[gain]['a1']:.5f}")
+        print(f"vos_g{gain}_mv = {1e3 * statics[gain]['vos']:.4f}")
+
+
+def main(argv):
+    """`model.py fit` stops after the fit; `model.py` goes on to the comparison."""
+    if argv[1:] not in ([], ["fit"]):
+        print("usage: model.py [fit]", file=sys.stderr)
+        return 2
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        run_ngspice(folder, write_deck(folder, "fit", "benches/model/fit.sp"))
-        time, columns = read_table(os.path.join(folder, "fit.dat"), NAMES)
-        fit_lines = lines_of(time, columns, vdd)
-        if len(fit_lines) != 6:
-            raise ModelError(f"the fit run has {len(fit_lines)} lines, not 6")
-        statics, taus = {}, {}
-        for gain, indices in FIT_LINES.items():
-            if any(fit_lines[index]["gain"] != gain for index in indices):
-                raise ModelError(f"lines {indices} of the fit run are not all at gain {gain}")
-            points = [(gain * (fit_lines[i]["reset"] - fit_lines[i]["signal"]),
-                       fit_lines[i]["sample"]) for i in indices]
-            statics[gain] = fit_static(points, gain)
-            taus[gain] = fit_tau(time, columns, fit_lines[TAU_LINES[gain]], statics[gain])
-        slew = fit_slew(time, columns, fit_lines[SLEW_LINE])
+        statics, taus, slew = fit(folder, vdd)
+        if argv[1:] == ["fit"]:
+            parameters = model_parameters(statics, taus, slew, 0.0)
+            del parameters["noise_uv"]
+            print_fit(parameters, statics)
+            return 0
 
         noise_text = run_ngspice(folder, write_deck(folder, "noise", "benches/noise.sp"))
         noise_uv = read_figure(noise_text, "read_noise_uv")
@@ -334,14 +357,10 @@ def main():
         line = compare_lines[index]
         print(f"level {index}: dvcol {1e3 * (line['reset'] - line['signal']):.3f} mV, "
               f"transistors {1e3 * line['sample']:.3f} mV, model {1e3 * samples[index]:.3f} mV")
-    for name, value in parameters.items():
-        print(f"{name} = {value:.6g}")
-    for gain in (4, 1):
-        print(f"gain_g{gain} = {gain * statics[gain]['a1']:.5f}")
-        print(f"vos_g{gain}_mv = {1e3 * statics[gain]['vos']:.4f}")
+    print_fit(parameters, statics)
     print(f"agree_mv = {agree:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
