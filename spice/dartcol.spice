@@ -14,3 +14,19 @@ xload col vbcol vss colload
 
 xamp vdd vss col vref outp outn vocm vbcm vbp vbpc vbn vbnc shr cfr gsel shs cm1 cm2 colamp
 .ends dartcol
+
+* Column without its bias, for a slice that shares one bias and one vocm buffer. Its lines
+* repeat dartcol's below the bias, so a change to one belongs in both.
+.subckt column vdd vss pd vref rs rst tx shr cfr gsel shs cm1 cm2 outp outn col
++ vbp vbpc vbn vbnc vbcm vbcol vocm
+
+* row lines
+xrsdrv vdd vss rs rs_line rsdrv
+xtxdrv vdd vss tx tx_line tx_lineb phasedrv
+xrstdrv vdd vss rst rst_line rstdrv
+
+xpixel vdd vss pd tx_line rst_line rs_line col fd pixel4t
+xload col vbcol vss colload
+
+xamp vdd vss col vref outp outn vocm vbcm vbp vbpc vbn vbnc shr cfr gsel shs cm1 cm2 colamp
+.ends column
