@@ -6,13 +6,19 @@ vgain gain_source 0 {vdd}
 * Line 0 settles the slice after the idle time and line 1 is the all-dark reference. Line 2
 * lights column 1 between dark columns, line 3 lights columns 1 and 3 around a dark column 2.
 * Every dark column read in a test line was dark in the line before, so no lag enters its
-* sample. Light is changed as the previous line's tx closes. 0.63 of the photodiode's full
-* scale gives about 200 mV at the column, the full scale at gain 4.
-.param full=0.63
+* sample.
+*
+* The bench reads every line from the same photodiode. Light switched on as the previous
+* line's tx closes, as in the pattern benches, starts to pull the empty photodiode node down
+* before that line's sample, and through the transfer gate it moved the sample by about 26 uV
+* (tt) and 73 uV (ss_hot) referred to the column. Light is switched on 20 ns after the
+* previous line's sample instead, and 0.81 of the photodiode's full scale over the shorter
+* time gives about 200 mV at the column, the full scale at gain 4.
+.param full=0.81
 vlight0 light0 0 0
-vlight1 light1 0 pwl(0 0 3.371u 0 3.372u {full})
+vlight1 light1 0 pwl(0 0 3.5825u 0 3.5835u {full})
 vlight2 light2 0 0
-vlight3 light3 0 pwl(0 0 4.371u 0 4.372u {full})
+vlight3 light3 0 pwl(0 0 4.5825u 0 4.5835u {full})
 
 .control
 save v(shs) v(shr) v(rs) v(vdd) i(vsupply)

@@ -112,15 +112,14 @@ set t_worst = 0
 set t_col_worst = 0
 set lines_settled = 0
 
-let ramp = 0
-while ramp < 2
-  if ramp eq 0
-    alterparam tramp=10u
+set ramp_index = 0
+foreach ramp 10u 1m
+  alterparam tramp=$ramp
+  if $ramp_index eq 0
     set t_ramp_us = 10
     set t_stop = 200u
     set t_max = 22n
   else
-    alterparam tramp=1m
     set t_ramp_us = 1000
     set t_stop = 1.05m
     set t_max = 220n
@@ -170,7 +169,8 @@ while ramp < 2
   else
     echo "ramp $t_ramp_us us: not started"
   end
-  let ramp = ramp + 1
+  let next_index = $ramp_index + 1
+  set ramp_index = "$&next_index"
 end
 
 if $started eq 2
