@@ -1347,7 +1347,7 @@ of the supply ramp. C8's bottom plate is on vdd,
 because the line has to follow the supply.} 2130 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2150 1000 0 0 {name=R5
 W=0.35
-L=250
+L=125
 model=res_high_po
 spiceprefix=X
 mult=1}

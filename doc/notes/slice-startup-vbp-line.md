@@ -17,11 +17,12 @@ four times slower. The other corners pass.
 Runs: `signoff sim signoff/dartcol.toml startup_slice --corner C` and, for one column,
 `signoff sim signoff/dartcol.toml startup --corner C`.
 
-The filter is inside the bias cell, so the slice cannot change it. A scratch copy of the bias
-cell with XR5 halved (W = 0.35 um, L = 125 um) started in 4.499 us at ss_cold and 0.627 us at tt
-on the same deck, which meets the row with little margin. A bias cell for the slice would need
-that change, or a vbp filter sized for the load it drives. The row stays open in the pending list
-until then.
+A scratch copy of the bias cell with XR5 halved (W = 0.35 um, L = 125 um) started in 4.499 us at
+ss_cold and 0.627 us at tt on the same deck, and one at a fifth less again (L = 100 um) in 4.455
+us at ss_cold, so below about 125 um the filter is no longer what sets the time. The bias cell
+now has L = 125 um. It costs the single column's read noise little: the bias term of the noise
+bench at tt went from 23.7 to 25.7 uV and the total from 267.6 to 267.8 uV (`signoff sim
+signoff/dartcol.toml noise --corner tt` on the scratch copy).
 
 The column loads behind their filters settle more slowly than in one column as well, because the
 shared vbcol line now charges four loads and four filter capacitors through the bias cell's
