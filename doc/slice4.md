@@ -93,7 +93,8 @@ gave the larger figure with both neighbours lit (-18.5 uV against -16.4 uV at tt
 light timing was moved). The limit of 200 uV is a tenth of a percent of the gain-4 full scale at
 the column, about one step of a 10-bit conversion of the 800 mV output, and below the read noise.
 
-The run takes about 12 to 14 minutes on one core, against the 8 minutes we aimed at. The
+The run takes about 15 minutes on one core (14 min 54 s at ss_hot), against the 8 minutes we
+aimed at. The
 sequencer holds off the first row for about 1.9 us of idle refreshes, and the four lines after
 it cost about 130 s of simulation per microsecond. The deck uses KLU, which is about 1.5 times
 faster than Sparse 1.3 here, and starts with a 1 ps step because KLU stops with a timestep too
@@ -117,8 +118,15 @@ column, and the tails settle about four times slower than in one column
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | startup_slice.t_start_us (at most 5) | 2.959 | 3.201 | 5.093 | 2.717 |
-| crosstalk.xtalk_uv (at most 200) | | XTALK_SSHOT | | |
-| crosstalk.p_column_uw | | PCOL_SSHOT | | |
+| crosstalk.xtalk_uv (at most 200) | | 17.93 | | |
+| crosstalk.p_column_uw | | 335.3 | | |
+
+At ss_hot the crosstalk bench gives -11.43 uV on both neighbours of the lit column 1 and
+-11.63 uV on the far column 3, and -17.93 uV (column 0) and -17.68 uV (column 2, between two lit
+columns) with columns 1 and 3 lit. The lit columns step by 196.3 mV and sample 781.1 mV. The far
+column moves as much as the neighbours, so what is left comes through the shared lines rather
+than the wires, and it grows with the number of lit columns in the slice, not of lit neighbours.
+The run took 14 min 54 s.
 
 Commands: `signoff sim signoff/dartcol.toml startup_slice --corner C` and
 `signoff sim signoff/dartcol.toml crosstalk --corner ss_hot`. The figures are from the schematic

@@ -20,3 +20,7 @@ Runs: the first on a scratch copy of the crosstalk deck with lines 0 to 4 (`sign
 copy at tt), the second `signoff sim signoff/dartcol.toml crosstalk --corner tt` and the same at
 ss_hot on a copy, both before the light was moved behind the previous line's sample (see the
 deck). The far column's figure in those two runs carried that bench artifact.
+
+With the light moved, `signoff sim signoff/dartcol.toml crosstalk --corner ss_hot` gives
+xtalk_uv = 17.93 uV: -11.43 uV on each neighbour and -11.63 uV on the far column with one lit
+column, -17.93 and -17.68 uV with two.
