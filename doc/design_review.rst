@@ -256,8 +256,14 @@ pass, and the row that shows it stands in ``signoff/pending``.
        d_osc, with its edges where the analog clock's reached the sequencer. The phases still
        enter the column through the bridges, 0.3 ns edges and 1.5 kOhm (see the note on the
        digital clock).
-     - The offset bench at tt without mismatch: 117.9 s before and 72.6 s after, offsets within
-       0.02 mV. The CI run's time is in the README.
+       A clean-clone CI run of aee3c18 with the clock moved still took 35.5 minutes, because
+       the slice's crosstalk run (about 10 minutes) started last. The offset bench now reads its
+       two dark lines after one line that takes the photodiode model's starting charge, instead
+       of after a settling line at each gain, and runs at a 1 ns maximum step, and the slice's
+       rows stand first among the rows of our own, which signoff starts in that order.
+     - The offset bench at tt without mismatch: 117.9 s before the clock moved, 72.6 s after,
+       and 44.3 s with three lines at a 1 ns step, offsets moving by at most 0.05 mV. The CI
+       run's time is in the README.
    * - R25
      - The reset gate dipped 51 mV below vss at the start of its rising edge at ss, 1.9 V, 85 C,
        which put 1.951 V across the reset device's oxide.
