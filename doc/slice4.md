@@ -93,8 +93,8 @@ gave the larger figure with both neighbours lit (-18.5 uV against -16.4 uV at tt
 light timing was moved). The limit of 200 uV is a tenth of a percent of the gain-4 full scale at
 the column, about one step of a 10-bit conversion of the 800 mV output, and below the read noise.
 
-The run takes about 15 minutes on one core (14 min 54 s at ss_hot), against the 8 minutes we
-aimed at. The
+The run took 14 min 54 s at ss_hot alone on one core with the analog clock of the first bench,
+and 10 min 25 s once the clock moved to the sequencer's digital side. The
 sequencer holds off the first row for about 1.9 us of idle refreshes, and the four lines after
 it cost about 130 s of simulation per microsecond. The deck uses KLU, which is about 1.5 times
 faster than Sparse 1.3 here, and starts with a 1 ps step because KLU stops with a timestep too
@@ -109,25 +109,28 @@ the same: time from the end of the supply ramp until the reference and every tai
 within 2 % of the operating point solved with `.nodeset` at the intended state, with the
 start-up branch below 1 % of the reference, over ramps of 10 us and 1 ms.
 
-At ss_cold it misses: the four tails load the bias cell's vbp filter, which was sized for one
-column, and the tails settle about four times slower than in one column
-(`doc/notes/slice-startup-vbp-line.md`). The row stays in the pending list.
+With the bias cell's vbp filter as first drawn for one column, the four tails settled about four
+times slower than in one column and the slice started in 5.093 us at ss_cold. The filter
+resistor is now half as long (`doc/notes/slice-startup-vbp-line.md`), and the row is met at every
+corner.
 
 ## Results
 
+From the clean-clone CI run of dd704df (`.ci/run`), with the drawn OTA, CMFB and capacitor array
+extracted and the other blocks from their schematics:
+
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| startup_slice.t_start_us (at most 5) | 2.959 | 3.201 | 5.093 | 2.717 |
-| crosstalk.xtalk_uv (at most 200) | | 17.93 | | |
-| crosstalk.p_column_uw | | 335.3 | | |
+| startup_slice.t_start_us (at most 5) | 0.627 | 0.649 | 4.499 | 2.013 |
+| crosstalk.xtalk_uv (at most 200) | | 20.53 | | |
+| crosstalk.p_column_uw | | 331.0 | | |
 
-At ss_hot the crosstalk bench gives -11.43 uV on both neighbours of the lit column 1 and
--11.63 uV on the far column 3, and -17.93 uV (column 0) and -17.68 uV (column 2, between two lit
-columns) with columns 1 and 3 lit. The lit columns step by 196.3 mV and sample 781.1 mV. The far
-column moves as much as the neighbours, so what is left comes through the shared lines rather
+At ss_hot the crosstalk bench gives -13.30 and -13.28 uV on the neighbours of the lit column 1
+and -13.53 uV on the far column 3, and -20.53 uV (column 0) and -20.33 uV (column 2, between two
+lit columns) with columns 1 and 3 lit. The lit columns step by 196.3 mV and sample 781.0 mV. The
+far column moves as much as the neighbours, so what is left comes through the shared lines rather
 than the wires, and it grows with the number of lit columns in the slice, not of lit neighbours.
-The run took 14 min 54 s.
+In that run the crosstalk run took 578 s, with the sequencer's clock on the digital side.
 
 Commands: `signoff sim signoff/dartcol.toml startup_slice --corner C` and
-`signoff sim signoff/dartcol.toml crosstalk --corner ss_hot`. The figures are from the schematic
-bias, drivers and pixel with the drawn OTA, CMFB and capacitor array extracted.
+`signoff sim signoff/dartcol.toml crosstalk --corner ss_hot`.

@@ -5,7 +5,7 @@ INL is against a best-fit line over 256 evenly spaced levels to full scale (300 
 
 | Corner | INL gain 1 (%) | INL gain 4 (%) | noise record (uV rms) | noise estimate (uV) | record / estimate |
 |---|---|---|---|---|---|
-| tt | 0.0359 | 0.0699 | 273.2 | 267.6 | 1.021 |
-| ss_hot | 0.0232 | 0.0402 | 282.6 | 276.7 | 1.021 |
-| ss_cold | 0.0127 | 0.0536 | 228.9 | 224.1 | 1.021 |
-| ff_cold | 0.0303 | 0.1150 | 266.5 | 260.9 | 1.021 |
+| tt | 0.0362 | 0.0705 | 273.4 | 267.8 | 1.021 |
+| ss_hot | 0.0235 | 0.0407 | 283.0 | 277.1 | 1.021 |
+| ss_cold | 0.0122 | 0.0534 | 229.1 | 224.3 | 1.021 |
+| ff_cold | 0.0305 | 0.1195 | 266.6 | 261.0 | 1.021 |
