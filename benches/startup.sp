@@ -17,30 +17,41 @@ Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=70 nf=14
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 
-* OTA PMOS load and cascode
-Xpload pl vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8
+* OTA sources and cascodes, both sides, drains at the output common mode
+Xsrcp srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-Xpcasc pcd vbpc pl vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8
+Xsrcn srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-Vpload pcd out_bias 0
-
-* OTA NMOS sink and cascode
-Xnsink ns vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8
+Xpcascp out_bias vbpc srcp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-Xncasc ncd vbnc ns vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8
+Xpcascn out_bias vbpc srcn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-Vnsink out_bias ncd 0
 Eout out_bias vss vdd vss 0.444
 
-* CMFB-controlled sink at vbcm
-Xcmsink cmd vbcm vss vss sky130_fd_pr__nfet_01v8 L=1 W=25 nf=5
+* OTA NMOS cascodes, sinks and the sinks that vcmfb drives, both sides
+Xncascp out_bias vbnc foldp vss sky130_fd_pr__nfet_01v8 L=1 W=80 nf=16
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-Vcmsink col_bias cmd 0
+Xncascn out_bias vbnc foldn vss sky130_fd_pr__nfet_01v8 L=1 W=80 nf=16
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+Xsinkp foldp vbn nsink vss sky130_fd_pr__nfet_01v8 L=1 W=76.35 nf=15
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+Xsinkn foldn vbn nsink vss sky130_fd_pr__nfet_01v8 L=1 W=76.35 nf=15
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+Vnsink nsink vss 0
+Xcmp foldp vbcm vss vss sky130_fd_pr__nfet_01v8 L=1 W=37.5 nf=15
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+Xcmn foldn vbcm vss vss sky130_fd_pr__nfet_01v8 L=1 W=37.5 nf=15
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 
 * column load, drain at the column's working level
 Xcol cold vbcol vss colload
