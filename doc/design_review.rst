@@ -68,6 +68,9 @@ pass, and the row that shows it stands in ``signoff/pending``.
        device gate on vss), which must fail spec:startup. Met in the full run of 8c8da1f: start-up
        within 1.053 us of the end of the ramp at worst (ss_cold), and with the planted fault
        applied to a copy spec:startup fails (check faults passed).
+       In the clean-clone CI run of fe401bc, with the bench's copies of the OTA brought up to
+       the present OTA: 1.305 us at ss_cold, and the fault still caught. The slice's shared bias
+       (startup_slice) starts within 4.499 us.
    * - R6
      - AC benches have no DC path for the output common mode.
      - medium
@@ -142,7 +145,7 @@ pass, and the row that shows it stands in ``signoff/pending``.
        microsecond after, and judge the first line that runs. Met in the full run of 8c8da1f: the
        first accepted line is judged in both power-up benches at every corner (the rows of R8).
        The sequencer's own bench (``seq_tb``) checks the wait in RTL, 0 failures in the
-       clean-clone CI run of dd704df.
+       clean-clone CI run of fe401bc.
 
    * - R15
      - The settling tail is the column line, not the amplifier. Floating diffusion follows the
@@ -157,7 +160,7 @@ pass, and the row that shows it stands in ``signoff/pending``.
        capacitor against the load's gate kick at ff_cold. See the notes on the pixel pitch and on
        the vbcol filter.
      - ``settle`` at every corner, which now also prints the column's own settling time
-       (col_settle_ns) and the FD follow ratio (fd_follow). Met in the clean-clone CI run of dd704df: 110.83, 133.85, 127.04 and 94.87 ns at tt, ss_hot, ss_cold and ff_cold on the
+       (col_settle_ns) and the FD follow ratio (fd_follow). Met in the clean-clone CI run of fe401bc: 110.83, 133.85, 127.04 and 94.87 ns at tt, ss_hot, ss_cold and ff_cold on the
        extracted core (col_settle_ns 75.6 to 104.1 ns, fd_follow 0.076 to 0.082), under the 170 ns
        target on the schematic first (109.27, 129.27 and 124.88 ns at tt, ss_hot and ss_cold before
        the core was extracted).
@@ -169,7 +172,7 @@ pass, and the row that shows it stands in ``signoff/pending``.
        their single-finger copies moved the OTA's current balance past the AC benches' 0.8 uA
        hold rule at ss and ff (six variants in the note on the bias line ratios). The vocm buffer
        moved into its own cell. The power bench prints the split by block.
-     - ``power`` at tt, printing p_bias_uw, p_load_uw, p_drivers_uw and p_ota_cmfb_uw. In the clean-clone CI run of dd704df: 460.8 uW at tt, of which 126.8 uW in the bias
+     - ``power`` at tt, printing p_bias_uw, p_load_uw, p_drivers_uw and p_ota_cmfb_uw. In the clean-clone CI run of fe401bc: 460.8 uW at tt, of which 126.8 uW in the bias
        and vocm buffer, 54.7 uW in the column load, 4.3 uW in the drivers and 274.9 uW in the OTA and
        CMFB.
        Partly fixed: the bias is still near 70 uA, above the plan's 25 uA.
@@ -183,7 +186,7 @@ pass, and the row that shows it stands in ``signoff/pending``.
        corner shift depends on the instance's width and the drawn OTA extracts as one instance a
        finger.
      - Rows of our own function_g4_ff_hot_low and inl_g4_ff_hot_low (cds_g4 at ff, 1.7 V,
-       85 C). Met in the clean-clone CI run of dd704df: 16 levels and 0.129 % INL at that crossing; ota_gain 62.27 dB at worst over the
+       85 C). Met in the clean-clone CI run of fe401bc: 16 levels and 0.129 % INL at that crossing; ota_gain 62.27 dB at worst over the
        CI corners, and 60.31 dB at ff, 1.7 V, 85 C in the crossings run (doc/crossings/). The bias
        fingers were found when the AC benches gave no value with the drawn OTA (see the note on
        corner shift by instance width).
@@ -206,14 +209,14 @@ pass, and the row that shows it stands in ``signoff/pending``.
        in the note on lag after overexposure. The cause is the bench model's empty photodiode
        node, which the transfer gate's overlap leaves in one of two states between lines, so the
        fix is a new photodiode model.
-     - ``lag`` bench at every corner, row lag (0.1 %). In the clean-clone CI run of dd704df: 1.563 to 1.861 % of full scale at the four corners. A seventh attempt is recorded. Open, in ``signoff/pending``.
+     - ``lag`` bench at every corner, row lag (0.1 %). In the clean-clone CI run of fe401bc: 1.563 to 1.861 % of full scale at the four corners. A seventh attempt is recorded. Open, in ``signoff/pending``.
    * - R20
      - A supply step reached the sample through row select: a 50 mV step gave 23.6 mV at the
        column on a dark line at tt, because the dark column sat at the row-select ceiling.
      - medium
      - Bootstrapped row-select driver (rsdrv), row line about 0.43 V above VDD, so the follower
        sets the dark column at every corner.
-     - ``supply`` bench at every corner, row supply_step (0.2 V/V). Met in the clean-clone CI run of dd704df: 0.098 to 0.130 V/V (the sample moved 23.4 mV for a 50 mV step at tt in the
+     - ``supply`` bench at every corner, row supply_step (0.2 V/V). Met in the clean-clone CI run of fe401bc: 0.098 to 0.130 V/V (the sample moved 23.4 mV for a 50 mV step at tt in the
        first run of the bench, against 94 mV before).
    * - R21
      - One cell held three blocks (bias, vocm divider, vocm buffer), and the OTA and CMFB were
@@ -222,7 +225,7 @@ pass, and the row that shows it stands in ``signoff/pending``.
      - vocmbuf is its own cell. The OTA and CMFB are ordinary schematics, and the generator
        types out only the capacitor array. All three are drawn in Magic.
      - LVS of the drawn OTA, CMFB and capacitor array against those schematics in
-       ``signoff/ota.toml``, ``signoff/cmfb.toml`` and ``signoff/caparray.toml``. All three end SIGNOFF PASS in the clean-clone CI run of dd704df.
+       ``signoff/ota.toml``, ``signoff/cmfb.toml`` and ``signoff/caparray.toml``. All three end SIGNOFF PASS in the clean-clone CI run of fe401bc.
    * - R22
      - The offset samples have a mean of about -0.45 mV at both gains, which the sigma rows do not
        show.
@@ -233,7 +236,7 @@ pass, and the row that shows it stands in ``signoff/pending``.
        testbench's 1 kOhm reference, which carries no capacitance. With 2.8 pF on vref the offset
        moved to +0.1 mV (see the note on the offset mean). The testbench keeps the plan's plain
        reference.
-     - ``offset`` at tt, 30 samples. In the clean-clone CI run of dd704df: sigma 0.182 and 0.118 mV, mean -0.353 and -0.353 mV at gains 1 and 4 (two dark lines after one starting line at a 1 ns maximum step, R24).
+     - ``offset`` at tt, 30 samples. In the clean-clone CI run of fe401bc: sigma 0.182 and 0.118 mV, mean -0.353 and -0.353 mV at gains 1 and 4 (two dark lines after one starting line at a 1 ns maximum step, R24).
 
    * - R23
      - The column carries a spike of up to 0.65 mV within a nanosecond of the shr edge (0.15 to
@@ -247,7 +250,7 @@ pass, and the row that shows it stands in ``signoff/pending``.
        1.5 mV in the gain-4 samples against 4 delta-vcol came from the spike, which shrank once
        the clock moved to the digital side (R24). Not changed in those benches (see the note on
        the column's edge spike).
-     - ``model`` at every corner, row model_agree (2 mV). In the clean-clone CI run of dd704df:
+     - ``model`` at every corner, row model_agree (2 mV). In the clean-clone CI run of fe401bc:
        0.085 to 0.180 mV.
    * - R24
      - The CI run would pass 30 minutes once the model, the slice and the flow joined it. The
@@ -265,7 +268,7 @@ pass, and the row that shows it stands in ``signoff/pending``.
        rows stand first among the rows of our own, which signoff starts in that order.
      - The offset bench at tt without mismatch: 117.9 s before the clock moved, 72.6 s after,
        and 44.3 s with three lines at a 1 ns step, offsets moving by at most 0.05 mV. The CI
-       run of dd704df took 29 minutes.
+       run of dd704df took 29 minutes and that of fe401bc 24 minutes.
    * - R25
      - The reset gate dipped 51 mV below vss at the start of its rising edge at ss, 1.9 V, 85 C,
        which put 1.951 V across the reset device's oxide.
@@ -275,4 +278,4 @@ pass, and the row that shows it stands in ``signoff/pending``.
        reset-gate undershoot).
      - ``headroom`` at the four crossings of ``sweeps/crossings.toml``: 1.9285 V at worst, at
        ss, 1.9 V, 85 C. Row gate_oxide at every CI corner: 1.924 V at ff_cold in the clean-clone
-       CI run of dd704df.
+       CI run of fe401bc.

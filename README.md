@@ -58,8 +58,8 @@ in `doc/sequencer.md` and `doc/sequencer-flow.md`, and the slice in `doc/slice4.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit dd704df on
-2026-12-25, which took 29 minutes on 8 cores and runs `signoff run` on every configuration in
+Every figure below comes from one run: `.ci/run` on a clean clone of commit fe401bc on
+2026-12-25, which took 24 minutes on 8 cores and runs `signoff run` on every configuration in
 `signoff/`. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.7 V, 85 C), ss_cold (ss, 1.7 V,
 -20 C) and ff_cold (ff, 1.9 V, -20 C). "Extracted core" means the column with the drawn OTA, CMFB
 and capacitor array simulated from their extracted netlists (capacitance only) and the other
@@ -84,7 +84,7 @@ the same figures with the command behind each, and the curves.
 | inl_g1 | at most 0.5 % | 0.052 % at ff_cold (0.019 to 0.052) | extracted core | met |
 | inl_g4 | at most 0.5 % | 0.117 % at ff_cold (0.046 to 0.117) | extracted core | met |
 | power | at most 500 uW | 460.8 uW at tt | extracted core | met |
-| startup | at most 5 us | 0.451 us at ss_cold | schematic (bias) | met |
+| startup | at most 5 us | 1.305 us at ss_cold | schematic (bias) | met |
 | model_agree | at most 2 mV | 0.180 mV at tt (0.085 to 0.180) | model against extracted core | met |
 | seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | RTL | met |
 | seq_route | 0 | 0 violations | routed sequencer | met |
@@ -112,7 +112,7 @@ a pixel-side array unit wired to the reference side fails LVS, a transfer pulse 
 fails seq_bench (11 failures), and the reference side's gain units left out at gain 1 fail
 model_gain_g1 (1.42 to 1.44). The three drawn cells' configurations end SIGNOFF PASS. The
 column's ends SIGNOFF OPEN, which is not a sign-off: what failed (the lag row) is in
-`signoff/pending`, with the one bench that is behind the design.
+`signoff/pending`.
 
 The model's long records (`make model-records`, `doc/model/records.md`) and the crossings of the
 specification's ranges that CI does not run (`make crossings`, `doc/crossings/`, from an earlier
@@ -141,7 +141,7 @@ make test
 ```
 
 `.ci/run` installs what these need and then runs `make test`. The run of `.ci/run` behind the
-table above took 29 minutes on 8 cores, nearly all of it in `signoff run signoff/dartcol.toml`. While working, run one
+table above took 24 minutes on 8 cores, nearly all of it in `signoff run signoff/dartcol.toml`. While working, run one
 bench at one corner, for example
 `signoff sim signoff/dartcol.toml settle --corner tt`.
 

@@ -65,7 +65,7 @@ and -20 C (ff_cold). Where the specification names one corner, the figure is giv
 
 ## Performance
 
-All figures come from one run: `.ci/run` on a clean clone of commit dd704df, which runs `signoff
+All figures come from one run: `.ci/run` on a clean clone of commit fe401bc, which runs `signoff
 run` on every configuration in `signoff/`. The column's rows are in `signoff/dartcol.toml`, and
 `signoff sim signoff/dartcol.toml BENCH --corner C` repeats any one of them. "Extracted core"
 means the column with the drawn OTA, CMFB and capacitor array simulated from their extracted
@@ -91,7 +91,7 @@ alone. The worst corner is given first and the range over the corners follows.
 | inl_g1 | at most 0.5 % | 0.052 % at ff_cold (0.019 to 0.052) | extracted core | cds_g1 |
 | inl_g4 | at most 0.5 % | 0.117 % at ff_cold (0.046 to 0.117) | extracted core | cds_g4 |
 | power | at most 500 uW | 460.8 uW at tt | extracted core | power |
-| startup | at most 5 us | 0.451 us at ss_cold (0 to 0.451) | schematic (bias) | startup |
+| startup | at most 5 us | 1.305 us at ss_cold (0 to 1.305) | schematic (bias) | startup |
 | model_agree | at most 2 mV | 0.180 mV at tt (0.085 to 0.180) | model against extracted core | model |
 | seq_bench | 0 failures | 0 | RTL | seq_tb |
 | seq_reset | 0 unknown outputs | 0 | RTL | seq_tb |
@@ -272,8 +272,5 @@ is in `signoff/pending`.
   well, so the fix is a new photodiode model.
 - The stretch rows are missed: settling within 120 ns at ss_hot and ss_cold, and read noise of
   200 uV.
-- The single column's start-up bench loads the bias with copies of the OTA's devices from
-  before its output stage was redesigned. The slice's start-up bench carries four copies of the
-  present OTA and passes at every corner.
 - The CDS, offset and lag benches read the column at the phase edges, where a spike of up to
   0.65 mV sits (`doc/notes/column-edge-spike.md`).

@@ -116,7 +116,7 @@ corner.
 
 ## Results
 
-From the clean-clone CI run of dd704df (`.ci/run`), with the drawn OTA, CMFB and capacitor array
+From the clean-clone CI run of fe401bc (`.ci/run`), with the drawn OTA, CMFB and capacitor array
 extracted and the other blocks from their schematics:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |

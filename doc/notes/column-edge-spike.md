@@ -22,6 +22,6 @@ mean (doc/notes/offset-mean.md) and of the scatter of about 1.5 mV in the gain-4
 (cds_g4 at tt with 0.2, 0.5 and 1 ns). Those benches are not changed in this landing.
 
 Once the clock moved to the sequencer's digital side, the time points fall on the edges in the
-same way in every line, and the scatter shrank: the CI run of dd704df read gain-4 INL of 0.046 to
+same way in every line, and the scatter shrank: the CI run of fe401bc read gain-4 INL of 0.046 to
 0.117 % over the corners, against 0.049 to 0.201 % in the run of a08a81e, and the gain-4
 residuals at tt lie within 0.6 mV.
