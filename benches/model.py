@@ -251,7 +251,7 @@ def run_model(folder, parameters, time, column):
             out.write(f"{instant * 1e9:.3f} {value_at(time, column, instant):.7f}\n")
             instant += 1e-9
     binary = os.path.join(folder, "replay.vvp")
-    sources = [os.path.join(ROOT, "model", name) for name in ("replay_tb.sv", "dartcol_model.sv")]
+    sources = [os.path.join(ROOT, "model", name) for name in ("replay_tb.sv", "line_source.sv", "dartcol_model.sv")]
     sources.append(os.path.join(ROOT, "rtl", "sequencer.sv"))
     compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources,
                               capture_output=True, text=True)

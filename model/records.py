@@ -40,6 +40,7 @@ def read_parameters(log_text):
 def compile_bench(folder):
     binary = os.path.join(folder, "records.vvp")
     sources = [os.path.join(ROOT, "model", "records_tb.sv"),
+               os.path.join(ROOT, "model", "line_source.sv"),
                os.path.join(ROOT, "model", "dartcol_model.sv"),
                os.path.join(ROOT, "rtl", "sequencer.sv")]
     result = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources,

@@ -10,9 +10,7 @@ module records_tb;
   localparam real RESET_V = 0.9;
   localparam real COLUMN_TAU_NS = 10.0;
 
-  logic clk = 1'b0;
-  logic rst_n = 1'b0;
-  logic row_start = 1'b0;
+  logic clk, rst_n, row_start;
   logic gain4 = 1'b1;
   logic [8:0] phase;
   logic gain4_line;
@@ -28,23 +26,13 @@ module records_tb;
   sequencer sequencer (.clk, .rst_n, .row_start, .gain4, .phase);
   dartcol_model model (.phase, .vcol, .vout, .sample, .gain4_line);
 
-  initial begin
-    #0.25 clk = 1'b1;
-    forever #5 clk = !clk;
-  end
+  line_source source (.clk, .rst_n, .row_start);
 
   initial begin
     integer gain;
     void'($value$plusargs("lines=%d", lines));
     void'($value$plusargs("full_scale_v=%f", full_scale_v));
     if ($value$plusargs("gain=%d", gain)) gain4 = (gain == 4);
-    #50 rst_n = 1'b1;
-    #1853;
-    forever begin
-      row_start = 1'b1;
-      #10 row_start = 1'b0;
-      #990;
-    end
   end
 
   // swing of each line: evenly spaced from dark to full scale, a zero swing for one line

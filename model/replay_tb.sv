@@ -5,9 +5,7 @@
 
 module replay_tb;
 
-  logic clk = 1'b0;
-  logic rst_n = 1'b0;
-  logic row_start = 1'b0;
+  logic clk, rst_n, row_start;
   logic gain4 = 1'b1;
   logic [8:0] phase;
   logic gain4_line;
@@ -23,25 +21,7 @@ module replay_tb;
   sequencer sequencer (.clk, .rst_n, .row_start, .gain4, .phase);
   dartcol_model model (.phase, .vcol, .vout, .sample, .gain4_line);
 
-  // the testbench clock crosses mid-supply 0.25 ns into each period
-  initial begin
-    #0.25 clk = 1'b1;
-    forever #5 clk = !clk;
-  end
-
-  initial begin
-    #50 rst_n = 1'b1;
-  end
-
-  // row starts every line from 1.903 us, one clock wide
-  initial begin
-    #1903;
-    forever begin
-      row_start = 1'b1;
-      #10 row_start = 1'b0;
-      #990;
-    end
-  end
+  line_source source (.clk, .rst_n, .row_start);
 
   // column line from the table, one row per nanosecond
   initial begin
