@@ -10,7 +10,7 @@ Dartcol cmfb_ac: common-mode loop gain at vcmfb
 
 .subckt rig vdd x y
 xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
-xvocmbuf vdd 0 vtap pb nb vocm vocmbuf
+xvocmbuf vdd 0 vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 
 * phases held at rail levels, CMFB refresh on cm2 in reset
 vshr shr 0 {pshr*vdd}

@@ -10,7 +10,7 @@ Dartcol loop_ac: differential loop gain at the OTA outputs
 
 .subckt rig vdd xp xn yp yn
 xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
-xvocmbuf vdd 0 vtap pb nb vocm vocmbuf
+xvocmbuf vdd 0 vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 
 * phases held at rail levels, CMFB refresh on cm2 in reset
 vshr shr 0 {pshr*vdd}

@@ -3,7 +3,7 @@ Dartcol ota_ac: OTA open-loop gain with CMFB and amplify-phase loads
 
 vsup vdd 0 {vdd}
 xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
-xvocmbuf vdd 0 vtap pb nb vocm vocmbuf
+xvocmbuf vdd 0 vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 
 * gain 4 amplify phase with the ADC capacitors connected
 vshr shr 0 0

@@ -8,7 +8,7 @@ Rsup vsup vdd 1
 Vss vss 0 0
 
 Xdut vdd vss vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
-Xvocmbuf vdd vss vtap pb nb vocm vocmbuf
+Xvocmbuf vdd vss vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 
 * OTA tail at its node, about 0.78 vdd
 Etail tail_bias vss vdd vss 0.78

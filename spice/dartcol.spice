@@ -2,7 +2,7 @@
 .subckt dartcol vdd vss pd vref rs rst tx shr cfr gsel shs cm1 cm2 outp outn col
 
 xbias vdd vss vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
-xvocmbuf vdd vss vtap pb nb vocm vocmbuf
+xvocmbuf vdd vss vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 
 * row lines
 xrsdrv vdd vss rs rs_line rsdrv

@@ -6,7 +6,7 @@
 * column is added.
 .subckt slicebias vdd vss vbp vbpc vbn vbnc vbcm vbcol vocm
 xbias vdd vss vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
-xvocmbuf vdd vss vtap pb nb vocm vocmbuf
+xvocmbuf vdd vss vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 
 cwbp vbp vss 45f
 cwbpc vbpc vss 45f

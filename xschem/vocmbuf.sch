@@ -7,13 +7,18 @@ E {}
 T {vocm buffer} 2900 -620 0 0 0.4 0.4 {}
 T {Drives vocm from the divider tap in the bias cell. pb and nb are
 the bias core's gate lines, so every current here is whole
-fingers of the core's 1 uA.} 2900 -570 0 0 0.2 0.2 {}
+fingers of the core's 1 uA. vr (loop amplifier
+output) and vrb (battery centre) are one net in
+use: the parent ties them, and they are two pins
+only so the margin bench can open the loop there.} 2900 -570 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 2900 -480 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 2900 -450 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 2900 -420 0 0 {name=p3 lab=vtap}
 C {devices/ipin.sym} 2900 -390 0 0 {name=p4 lab=pb}
 C {devices/ipin.sym} 2900 -360 0 0 {name=p5 lab=nb}
 C {devices/opin.sym} 2900 -330 0 0 {name=p6 lab=vocm}
+C {devices/iopin.sym} 2900 -300 0 0 {name=p7 lab=vr}
+C {devices/iopin.sym} 2900 -270 0 0 {name=p8 lab=vrb}
 T {vocm loop amplifier} 3050 -420 0 0 0.3 0.3 {}
 T {1 uA, lvt pair in its own well. The
 loop holds the replica output vq on the
@@ -122,7 +127,7 @@ C {devices/lab_pin.sym} 3500 -30 0 0 {name=l139 lab=vr}
 C {devices/lab_pin.sym} 3500 30 0 0 {name=l140 lab=vss}
 
 T {vocm class-AB follower} 3680 -420 0 0 0.3 0.3 {}
-T {M30 and M31 put a 1 uA battery between gn and gp, centred on vr.
+T {M30 and M31 put a 1 uA battery between gn and gp, centred on vrb.
 M32 and M33 copy it six times (8 uA at tt) and can source or sink
 far more when a precharged Cf lands on vocm. M34 and M35 are a
 one-unit replica at the same drain voltages, which the loop senses.
@@ -163,7 +168,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3680 -150 0 0 {name=l145 lab=gn}
 C {devices/lab_pin.sym} 3720 -180 0 1 {name=l146 lab=gn}
-C {devices/lab_pin.sym} 3720 -120 0 1 {name=l147 lab=vr}
+C {devices/lab_pin.sym} 3720 -120 0 1 {name=l147 lab=vrb}
 C {devices/lab_pin.sym} 3720 -150 0 1 {name=l148 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=M31
 L=0.5
@@ -181,8 +186,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3680 0 0 0 {name=l149 lab=gp}
 C {devices/lab_pin.sym} 3720 30 0 1 {name=l150 lab=gp}
-C {devices/lab_pin.sym} 3720 -30 0 1 {name=l151 lab=vr}
-C {devices/lab_pin.sym} 3720 0 0 1 {name=l152 lab=vr}
+C {devices/lab_pin.sym} 3720 -30 0 1 {name=l151 lab=vrb}
+C {devices/lab_pin.sym} 3720 0 0 1 {name=l152 lab=vrb}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 150 0 0 {name=M24
 L=2
 W=1

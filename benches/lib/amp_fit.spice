@@ -25,7 +25,7 @@ crst rst 0 20f
 ctx tx 0 20f
 
 xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
-xvocmbuf vdd 0 vtap pb nb vocm vocmbuf
+xvocmbuf vdd 0 vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 xload col vbcol 0 colload
 xamp vdd 0 col vref outp outn vocm vbcm vbp vbpc vbn vbnc shr cfr gsel shs cm1 cm2 colamp
 xwire col 0 colwire
