@@ -10,15 +10,24 @@ vgive give 0 pwl(0 0 4.3715u 0 4.372u 1 4.3735u 1 4.374u 0)
 vinit init 0 pwl(0 1 20n 1 21n 0)
 xservo outp outn scale take give 0 init lightservo target=0.315 start=1.0
 
+* The servo's held values start where its init switches put them, so the operating point
+* has no node hung on switches that are off.
+.ic v(scale)=1.0 v(xservo.s_hold)=1.0 v(xservo.y_hold)=0
+
+* The photodiode starts empty, as in the CDS pattern.
+.ic v(pd)=1.0
+
 * line 3 dark, line 4 full scale
 vrelative relative 0 pwl
 + 0 1 4.371u 1 4.372u 0 5.371u 0 5.372u 1
 blight light 0 v = v(scale) * v(relative)
 
 * Replica of the OTA's tail device on copies of its gate and drain. The OTA is drawn,
-* and its extracted devices have no names to probe.
-etail_gate tail_gate 0 xcolumn.vbp 0 1
-etail_drain tail_drain 0 xcolumn.xamp.xcore.xota.tail 0 1
+* and its extracted devices have no names to probe. The copies are clamped to the rails
+* because with plain copies the operating point at ss_cold failed gmin and source stepping
+* and fell back to a transient solution. The clamps never act on the solved circuit.
+btail_gate tail_gate 0 v = min(max(v(xcolumn.vbp), 0), {vdd})
+btail_drain tail_drain 0 v = min(max(v(xcolumn.xamp.xcore.xota.tail), 0), {vdd})
 xtail tail_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=70 nf=14
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'

@@ -3,8 +3,9 @@
 
 The fit runs the column amplifier alone (benches/model/fit.sp) and the noise deck, both on the
 cells signoff gives for the corner. The comparison runs the whole column at 8 light levels
-(benches/model/compare.sp), then replays its column line into the model in Icarus and prints
-the largest difference of the settled samples as agree_mv, with every fitted parameter.
+at each gain (benches/model/compare.sp and compare_g1.sp), then replays each column line into
+the model in Icarus and prints the largest difference of the settled samples over both gains as
+agree_mv, with every fitted parameter.
 `model.py fit` prints the fit alone.
 """
 
@@ -13,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LINE_US = 1.0
@@ -21,6 +23,7 @@ FIT_LINES = {4: (0, 1, 2), 1: (3, 4, 5)}
 TAU_LINES = {4: 1, 1: 4}
 SLEW_LINE = 2
 COMPARE_LINES = range(1, 9)
+COMPARE_DECKS = {4: "benches/model/compare.sp", 1: "benches/model/compare_g1.sp"}
 TAU_BAND = (0.005, 0.3)
 START_S = 100e-9
 
@@ -243,7 +246,7 @@ def read_figure(text, name):
 
 # model in Icarus
 
-def run_model(folder, parameters, time, column):
+def run_model(folder, parameters, time, column, gain):
     replay = os.path.join(folder, "vcol.txt")
     with open(replay, "w") as out:
         instant = 0.0
@@ -258,7 +261,8 @@ def run_model(folder, parameters, time, column):
     if compiled.returncode != 0:
         raise ModelError(f"iverilog failed: {compiled.stderr.strip()}")
     arguments = [f"+{name}={value:.9g}" for name, value in parameters.items()]
-    arguments += [f"+replay={replay}", f"+lines={len(COMPARE_LINES) + 1}"]
+    arguments += [f"+replay={replay}", f"+lines={len(COMPARE_LINES) + 1}",
+                  f"+gain4={1 if gain == 4 else 0}"]
     result = subprocess.run(["vvp", "-n", binary] + arguments, capture_output=True, text=True,
                             cwd=folder)
     with open(os.path.join(folder, "model.log"), "w") as out:
@@ -315,6 +319,30 @@ def fit(folder, vdd):
     return statics, taus, fit_slew(time, columns, fit_lines[SLEW_LINE])
 
 
+def compare(folder, vdd, parameters):
+    """The whole column at each gain, in a folder of its own, replayed into the model. Both
+    gains' transients run at once, one ngspice each."""
+    runs = {}
+    for gain in COMPARE_DECKS:
+        place = os.path.join(folder, f"compare_g{gain}")
+        os.makedirs(place, exist_ok=True)
+        runs[gain] = (place, write_deck(place, "compare", COMPARE_DECKS[gain]))
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        for result in [pool.submit(run_ngspice, place, deck) for place, deck in runs.values()]:
+            result.result()
+    compared = {}
+    for gain, (place, _) in runs.items():
+        time, columns = read_table(os.path.join(place, "compare.dat"), NAMES)
+        compare_lines = lines_of(time, columns, vdd)
+        if len(compare_lines) != len(COMPARE_LINES) + 1:
+            raise ModelError(f"the gain-{gain} comparison has {len(compare_lines)} lines")
+        if any(compare_lines[index]["gain"] != gain for index in COMPARE_LINES):
+            raise ModelError(f"the gain-{gain} comparison ran at another gain")
+        samples = run_model(place, parameters, time, columns["col"], gain)
+        compared[gain] = (compare_lines, samples, agreement(compare_lines, samples))
+    return compared
+
+
 def print_fit(parameters, statics):
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
@@ -341,24 +369,22 @@ def main(argv):
         noise_text = run_ngspice(folder, write_deck(folder, "noise", "benches/noise.sp"))
         noise_uv = read_figure(noise_text, "read_noise_uv")
 
-        run_ngspice(folder, write_deck(folder, "compare", "benches/model/compare.sp"))
-        time, columns = read_table(os.path.join(folder, "compare.dat"), NAMES)
-        compare_lines = lines_of(time, columns, vdd)
-        if len(compare_lines) != len(COMPARE_LINES) + 1:
-            raise ModelError(f"the comparison run has {len(compare_lines)} lines")
         parameters = model_parameters(statics, taus, slew, noise_uv)
-        samples = run_model(folder, {**parameters, "noise_uv": 0.0}, time, columns["col"])
-        agree = agreement(compare_lines, samples)
+        compared = compare(folder, vdd, {**parameters, "noise_uv": 0.0})
     except (OSError, ValueError, StopIteration, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for index in COMPARE_LINES:
-        line = compare_lines[index]
-        print(f"level {index}: dvcol {1e3 * (line['reset'] - line['signal']):.3f} mV, "
-              f"transistors {1e3 * line['sample']:.3f} mV, model {1e3 * samples[index]:.3f} mV")
+    for gain, (compare_lines, samples, _) in compared.items():
+        for index in COMPARE_LINES:
+            line = compare_lines[index]
+            print(f"gain {gain} level {index}: dvcol "
+                  f"{1e3 * (line['reset'] - line['signal']):.3f} mV, transistors "
+                  f"{1e3 * line['sample']:.3f} mV, model {1e3 * samples[index]:.3f} mV")
     print_fit(parameters, statics)
-    print(f"agree_mv = {agree:.4f}")
+    for gain, (_, _, agree) in compared.items():
+        print(f"agree_g{gain}_mv = {agree:.4f}")
+    print(f"agree_mv = {max(agree for _, _, agree in compared.values()):.4f}")
     return 0
 
 

@@ -6,7 +6,7 @@
 module replay_tb;
 
   logic clk, rst_n, row_start;
-  logic gain4 = 1'b1;
+  logic gain4;
   logic [8:0] phase;
   logic gain4_line;
   real vcol = 0.0;
@@ -26,6 +26,7 @@ module replay_tb;
   // column line from the table, one row per nanosecond
   initial begin
     void'($value$plusargs("lines=%d", lines));
+    if (!$value$plusargs("gain4=%b", gain4)) $fatal(1, "no +gain4");
     if (!$value$plusargs("replay=%s", replay)) $fatal(1, "no +replay table");
     file = $fopen(replay, "r");
     if (file == 0) $fatal(1, "cannot open %s", replay);

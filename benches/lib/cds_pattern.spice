@@ -16,6 +16,10 @@ vgive give 0 pwl(0 0 5.3715u 0 5.372u 1 5.3735u 1 5.374u 0)
 vinit init 0 pwl(0 1 20n 1 21n 0)
 xservo outp outn scale take give 0 init lightservo target={full_scale_sample} start={scale_start}
 
+* The servo's held values start where its init switches put them, so the operating point
+* has no node hung on switches that are off.
+.ic v(scale)={scale_start} v(xservo.s_hold)={scale_start} v(xservo.y_hold)=0
+
 * Relative light of each line, changed as the previous line's tx closes, because the model's
 * photocurrent flows all line long and what arrives while tx is open goes to that line.
 vrelative relative 0 pwl
