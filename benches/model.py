@@ -343,6 +343,13 @@ def compare(folder, vdd, parameters):
     return compared
 
 
+def worst_agreement(compared):
+    """The larger disagreement of the gains compared, in mV."""
+    if sorted(compared) != sorted(COMPARE_DECKS):
+        raise ModelError(f"compared gains {sorted(compared)}, expected {sorted(COMPARE_DECKS)}")
+    return max(agree for _, _, agree in compared.values())
+
+
 def print_fit(parameters, statics):
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
@@ -384,7 +391,7 @@ def main(argv):
     print_fit(parameters, statics)
     for gain, (_, _, agree) in compared.items():
         print(f"agree_g{gain}_mv = {agree:.4f}")
-    print(f"agree_mv = {max(agree for _, _, agree in compared.values()):.4f}")
+    print(f"agree_mv = {worst_agreement(compared):.4f}")
     return 0
 
 

@@ -108,6 +108,16 @@ def test_agreement_takes_the_worst_in_either_order():
     assert model.agreement(lines, samples) == pytest.approx(3.0, abs=1e-9)
 
 
+def test_worst_agreement_takes_the_larger_gain_in_either_order():
+    assert model.worst_agreement({4: (None, None, 0.18), 1: (None, None, 0.02)}) == 0.18
+    assert model.worst_agreement({4: (None, None, 0.02), 1: (None, None, 0.18)}) == 0.18
+
+
+def test_worst_agreement_fails_on_a_missing_gain():
+    with pytest.raises(model.ModelError):
+        model.worst_agreement({4: (None, None, 0.18)})
+
+
 def test_agreement_fails_on_a_missing_line():
     lines = [{"sample": 0.0}] * 9
     samples = {index: 0.0 for index in range(1, 8)}
