@@ -47,7 +47,7 @@ pattern: all
 # The crossings of the specification's ranges that CI does not run, once, outside CI. Each
 # block's shortest bench runs at every crossing, and signoff's own table of the run is kept in
 # doc/crossings/ whatever it says, failures too.
-CROSSING_BENCHES := ota_ac loop_ac cmfb_ac startup switches headroom settle cds_g1 cds_g4
+CROSSING_BENCHES := ota_ac loop_ac cmfb_ac vocm_loop startup switches headroom settle cds_g1 cds_g4
 CROSSING_CORNERS := ff_hot_low,ss_hot_high,ss_passive_low,ff_passive_high
 
 crossings: all
