@@ -29,7 +29,7 @@ foreach dev $bias_res
 end
 save @m.xcolumn.xrstdrv.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcolumn.xrsdrv.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xcolumn.xpixel.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 0.1n 5.0u 0 0.2n
+tran 0.1n 5.0u 0 1n
 
 meas tran power_vdd find v(vdd) at=1u
 let half = power_vdd / 2

@@ -16,7 +16,7 @@ let back_end = back + 5n
 alter @vdisturb[pwl] = [ 0 0 $&rise 0 $&rise_end $&step $&back $&step $&back_end 0 ]
 
 save v(col) v(outp) v(outn) v(shr) v(shs) v(vdd) v(xcolumn.tx_line)
-tran 0.1n 5.75u 0 0.2n
+tran 0.1n 5.75u 0 1n
 meas tran supply_vdd find v(vdd) at=1u
 let half = supply_vdd / 2
 

@@ -48,7 +48,7 @@ blight light 0 v = v(scale) * v(relative)
 
 .control
 save v(col) v(outp) v(outn) v(shr) v(shs) v(light) v(vdd)
-tran 0.1n 21.66u 0 0.2n
+tran 0.1n 21.66u 0 1n
 
 * Each line's levels are taken where shr and shs open. A failed measure keeps its old
 * value, so every one starts from -1 and a negative time is reported as an error row.

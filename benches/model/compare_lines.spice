@@ -21,7 +21,7 @@ vlight light 0 pwl
 
 .control
 save v(col) v(xcolumn.xamp.otap) v(xcolumn.xamp.otan) v(outp) v(outn) v(shr) v(cfr) v(shs) v(gsel)
-tran 0.2n 10.6u 0 0.2n
+tran 0.2n 10.6u 0 1n
 linearize v(col) v(xcolumn.xamp.otap) v(xcolumn.xamp.otan) v(outp) v(outn) v(shr) v(cfr) v(shs) v(gsel)
 wrdata compare.dat v(col) v(xcolumn.xamp.otap) v(xcolumn.xamp.otan) v(outp) v(outn) v(shr) v(cfr) v(shs) v(gsel)
 .endc
