@@ -22,5 +22,4 @@ simulations ran beside them).
 The figures move by less than a hundredth of a percent of full scale, far inside every limit.
 Three benches keep 0.2 ns. settle reads the time of the last exit from a 0.8 mV band, headroom
 reads the peak of the reset gate's boost for the gate-oxide row (1.8268 V at 0.2 ns and
-1.8295 V at 1 ns at tt, against 1.95 V), and crosstalk reads a figure of about 20 uV. The
-operating point of the pattern benches is unchanged by the step.
+1.8295 V at 1 ns at tt, against 1.95 V), and crosstalk reads a figure of about 20 uV.
