@@ -173,3 +173,52 @@ def test_marks_carry_the_tx_fall():
     assert marks == (1e-9, 2e-9, 3e-9, 4e-9, 1.5e-9)
     with pytest.raises(settle.MeasureError):
         settle.read_marks(["settle_marks 1e-9 2e-9 3e-9 4e-9"])
+
+
+def loop_traces(column_tau, loop_tau, gain=-4.0, step=-0.2, base=0.9, stop=1000e-9, spacing=0.1e-9):
+    """Column settling with one time constant and an output that follows gain times the column
+    through one pole of its own."""
+    times, ota, column = [], [], []
+    for index in range(int(round(stop / spacing)) + 1):
+        time = index * spacing
+        elapsed = max(0.0, time - T_TX)
+        column_share = 1 - math.exp(-elapsed / column_tau)
+        out_share = 1 - (column_tau * math.exp(-elapsed / column_tau)
+                         - loop_tau * math.exp(-elapsed / loop_tau)) / (column_tau - loop_tau)
+        times.append(time)
+        column.append(base + step * column_share)
+        ota.append(gain * step * out_share)
+    return times, ota, column
+
+
+def test_loop_tau_is_read_back_behind_a_slower_column():
+    times, ota, column = loop_traces(20e-9, 10e-9)
+    assert settle.loop_tau(times, ota, column, MARKS_WITH_FALL) == pytest.approx(10.0, rel=0.02)
+
+
+def test_loop_tau_is_read_back_ahead_of_a_faster_column():
+    times, ota, column = loop_traces(10e-9, 20e-9)
+    assert settle.loop_tau(times, ota, column, MARKS_WITH_FALL) == pytest.approx(20.0, rel=0.02)
+
+
+def test_loop_tau_keeps_to_the_gain_sign():
+    times, ota, column = loop_traces(15e-9, 12e-9, gain=4.0)
+    assert settle.loop_tau(times, ota, column, MARKS_WITH_FALL) == pytest.approx(12.0, rel=0.02)
+
+
+def test_loop_tau_of_a_still_column_fails():
+    times, ota, _ = loop_traces(15e-9, 12e-9)
+    with pytest.raises(settle.MeasureError):
+        settle.loop_tau(times, ota, [0.9] * len(times), MARKS_WITH_FALL)
+
+
+def test_loop_tau_of_a_still_output_fails():
+    times, _, column = loop_traces(15e-9, 12e-9)
+    with pytest.raises(settle.MeasureError):
+        settle.loop_tau(times, [0.1] * len(times), column, MARKS_WITH_FALL)
+
+
+def test_loop_tau_needs_the_tx_fall():
+    times, ota, column = loop_traces(15e-9, 12e-9)
+    with pytest.raises(settle.MeasureError):
+        settle.loop_tau(times, ota, column, MARKS)

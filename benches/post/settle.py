@@ -10,6 +10,7 @@ STEP_TARGET = 0.8
 STEP_TOLERANCE = 0.01
 FOLLOW_DELAY = 5e-9
 FOLLOW_MIN_ERROR = 2e-3
+LOOP_FIT_DELAY = 5e-9
 
 
 class MeasureError(Exception):
@@ -116,6 +117,48 @@ def follow_ratio(times, column, diffusion, marks):
     return diffusion_error / column_error
 
 
+def loop_tau(times, ota, column, marks):
+    """The gain-4 loop's time constant in ns, with the loop taken as one pole that follows the
+    column: the OTA output's change from the tx edge tracks G times the column's change, with G
+    the ratio of the two changes in the final-value window. Fitted by least squares on the
+    integral form, d_out(t) - d_out(t0) = (1 / tau) * integral from t0 to t of
+    (G * d_col - d_out), from 5 ns after tx falls (past the transfer gate's kick) to the shs
+    edge."""
+    if len(marks) != 5:
+        raise MeasureError("no tx fall among the marks")
+    t_tx, t_shs, t_start, t_end, t_tx_fall = marks
+    out_start = value_at(times, ota, t_tx)
+    column_start = value_at(times, column, t_tx)
+    column_step = mean_over(times, column, t_start, t_end) - column_start
+    if abs(column_step) < 1e-3:
+        raise MeasureError("the column does not move")
+    gain = (mean_over(times, ota, t_start, t_end) - out_start) / column_step
+
+    fit_start = t_tx_fall + LOOP_FIT_DELAY
+    if not t_tx < fit_start < t_shs:
+        raise MeasureError("marks out of order")
+    window = [(t, o - out_start, c - column_start)
+              for t, o, c in zip(times, ota, column) if fit_start <= t <= t_shs]
+    if len(window) < 10:
+        raise MeasureError("no samples in the fit window")
+
+    # integral of the loop's error, and the output's change, both from the window start
+    area, numerator, denominator = 0.0, 0.0, 0.0
+    previous_time, previous_error = None, None
+    out_first = window[0][1]
+    for time, out, col in window:
+        error = gain * col - out
+        if previous_time is not None:
+            area += 0.5 * (error + previous_error) * (time - previous_time)
+        previous_time, previous_error = time, error
+        rise = out - out_first
+        numerator += area * rise
+        denominator += rise * rise
+    if numerator <= 0 or denominator <= 0:
+        raise MeasureError("the output does not follow the column")
+    return 1e9 * numerator / denominator
+
+
 def settle(times, adc, ota, marks):
     """Returns (t_settle_ns or None, step_mv, reason)."""
     t_tx, t_shs, t_start, t_end = marks[:4]
@@ -179,6 +222,10 @@ def main(argv):
         print(f"fd_follow = {follow_ratio(times, column, diffusion, marks):.3f}")
     except MeasureError as error:
         print(f"settle: no follow ratio, {error}")
+    try:
+        print(f"loop_tau_ns = {loop_tau(times, ota, column, marks):.2f}")
+    except MeasureError as error:
+        print(f"settle: no loop time constant, {error}")
 
     if t_settle is None:
         print(f"settle: no value, {reason}")
