@@ -7,9 +7,10 @@ E {}
 T {bias generator} -400 -620 0 0 0.4 0.4 {}
 T {Beta multiplier on res_high_po. Each output is a diode of the
 device type, length and finger width that its users have, so each
-line keeps its current density over corners. The vbn, vbcm and vbp
-diodes sit under cascodes like their users, so their drains are at
-the users' drain voltage and channel-length modulation cancels.} -400 -570 0 0 0.2 0.2 {}
+line keeps its current density over corners, and each mirror ratio is
+a count of identical single-finger instances. The vbn, vbcm and vbp
+diodes sit under cascodes at their users' density, so their drains
+are at the users' drain voltage and channel-length modulation cancels.} -400 -570 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/opin.sym} -400 -340 0 0 {name=p3 lab=vbp}
@@ -188,23 +189,26 @@ C {devices/lab_pin.sym} 870 -70 0 1 {name=l34 lab=nb}
 C {devices/lab_pin.sym} 870 -100 0 1 {name=l35 lab=vss}
 
 T {NMOS lines} 1080 -330 0 0 0.3 0.3 {}
-T {vbn: 10 uA in three 5 um fingers at L = 1
-(0.67 uA/um), the sinks' finger and density,
-1:5 to the sinks. vbcm: 10 uA in six 2.5 um
-fingers, the CMFB sinks' finger. M60 and M61
-on vbnc, at the OTA cascodes' 0.5 uA/um, hold
-the diode drains at the folding node's
-voltage. M20 is twice M11, so vbp gets
-20 uA. The kit's corner Vt shift depends on
+T {vbn: 4 uA in one 5 um finger at L = 1
+(0.8 uA/um), the sinks' finger and density,
+1:15 to each side's sinks. vbcm: 4 uA in two
+2.5 um fingers, the CMFB sinks' finger, 1:7.5.
+M10 and M12 are four 1 uA instances each, so
+the two densities stay equal. M60 and M61 on
+vbnc carry the OTA cascodes' 0.6 uA/um, so
+they are one 6.67 um finger: a cascode only
+has to match the folding node's voltage, and
+a 5 um finger at 0.8 uA/um left the diode
+drains 13 mV low and the output holds 1.6 uA
+off. The kit's corner Vt shift depends on
 the width of the whole instance, and the
 drawn OTA extracts as one instance a finger,
-so every diode, copy and cascode here that
-the OTA's current balance rests on (M11,
-M13, M20, M21 and their cascodes) is placed
-finger by finger too (M11, M11b, M11c...).
-vbcol: 5 uA in one 8 um finger at L = 2
-(0.625 uA/um), as in colload, 4 uA from
-M14 and 1 uA through M50.
+so every diode and copy here that the OTA's
+current balance rests on (M11, M13, M20,
+M21) is placed finger by finger too.
+vbcol: 3 uA in one 4 um finger at L = 2
+(0.75 uA/um), as in colload, 2 uA from
+M14 and 1 uA through M50, 1:15.
 vbnc: cascode replica at 2 uA/um on R2,
 so the sink below a cascode sits near
 0.16 V at tt (0.18 V at ff, 1.7 V,
@@ -214,8 +218,8 @@ sinks too close to triode, a higher one
 costs the outputs their swing.} 1100 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=M10
 L=2
-W=20
-nf=10
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -230,6 +234,60 @@ C {devices/lab_pin.sym} 1080 -200 0 0 {name=l36 lab=pb}
 C {devices/lab_pin.sym} 1120 -170 0 1 {name=l37 lab=vbn_diode}
 C {devices/lab_pin.sym} 1120 -230 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l39 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 2700 0 0 {name=M10d
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 2700 0 0 {name=l373 lab=pb}
+C {devices/lab_pin.sym} 1360 2670 0 1 {name=l374 lab=vdd}
+C {devices/lab_pin.sym} 1360 2730 0 1 {name=l375 lab=vbn_diode}
+C {devices/lab_pin.sym} 1360 2700 0 1 {name=l376 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 2700 0 0 {name=M10c
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1200 2700 0 0 {name=l369 lab=pb}
+C {devices/lab_pin.sym} 1240 2670 0 1 {name=l370 lab=vdd}
+C {devices/lab_pin.sym} 1240 2730 0 1 {name=l371 lab=vbn_diode}
+C {devices/lab_pin.sym} 1240 2700 0 1 {name=l372 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 2700 0 0 {name=M10b
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 2700 0 0 {name=l365 lab=pb}
+C {devices/lab_pin.sym} 1120 2670 0 1 {name=l366 lab=vdd}
+C {devices/lab_pin.sym} 1120 2730 0 1 {name=l367 lab=vbn_diode}
+C {devices/lab_pin.sym} 1120 2700 0 1 {name=l368 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M11
 L=1
 W=5
@@ -248,45 +306,9 @@ C {devices/lab_pin.sym} 1080 0 0 0 {name=l40 lab=vbn_diode}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l41 lab=vbn_foot}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l43 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 3000 0 0 {name=M11b
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1080 3000 0 0 {name=l241 lab=vbn_diode}
-C {devices/lab_pin.sym} 1120 2970 0 1 {name=l242 lab=vbn_foot}
-C {devices/lab_pin.sym} 1120 3030 0 1 {name=l243 lab=vss}
-C {devices/lab_pin.sym} 1120 3000 0 1 {name=l244 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 3000 0 0 {name=M11c
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1200 3000 0 0 {name=l245 lab=vbn_diode}
-C {devices/lab_pin.sym} 1240 2970 0 1 {name=l246 lab=vbn_foot}
-C {devices/lab_pin.sym} 1240 3030 0 1 {name=l247 lab=vss}
-C {devices/lab_pin.sym} 1240 3000 0 1 {name=l248 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=M60
 L=1
-W=5
+W=6.67
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -302,64 +324,10 @@ C {devices/lab_pin.sym} 1080 -100 0 0 {name=l225 lab=vbnc}
 C {devices/lab_pin.sym} 1120 -130 0 1 {name=l226 lab=vbn_diode}
 C {devices/lab_pin.sym} 1120 -70 0 1 {name=l227 lab=vbn_foot}
 C {devices/lab_pin.sym} 1120 -100 0 1 {name=l228 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 3300 0 0 {name=M60b
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1080 3300 0 0 {name=l249 lab=vbnc}
-C {devices/lab_pin.sym} 1120 3270 0 1 {name=l250 lab=vbn_diode}
-C {devices/lab_pin.sym} 1120 3330 0 1 {name=l251 lab=vbn_foot}
-C {devices/lab_pin.sym} 1120 3300 0 1 {name=l252 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 3300 0 0 {name=M60c
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1200 3300 0 0 {name=l253 lab=vbnc}
-C {devices/lab_pin.sym} 1240 3270 0 1 {name=l254 lab=vbn_diode}
-C {devices/lab_pin.sym} 1240 3330 0 1 {name=l255 lab=vbn_foot}
-C {devices/lab_pin.sym} 1240 3300 0 1 {name=l256 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 3300 0 0 {name=M60d
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1320 3300 0 0 {name=l257 lab=vbnc}
-C {devices/lab_pin.sym} 1360 3270 0 1 {name=l258 lab=vbn_diode}
-C {devices/lab_pin.sym} 1360 3330 0 1 {name=l259 lab=vbn_foot}
-C {devices/lab_pin.sym} 1360 3300 0 1 {name=l260 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1350 -200 0 0 {name=M12
 L=2
-W=20
-nf=10
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -374,6 +342,60 @@ C {devices/lab_pin.sym} 1330 -200 0 0 {name=l44 lab=pb}
 C {devices/lab_pin.sym} 1370 -170 0 1 {name=l45 lab=vbcm}
 C {devices/lab_pin.sym} 1370 -230 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 1370 -200 0 1 {name=l47 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1590 3500 0 0 {name=M12d
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1570 3500 0 0 {name=l385 lab=pb}
+C {devices/lab_pin.sym} 1610 3470 0 1 {name=l386 lab=vdd}
+C {devices/lab_pin.sym} 1610 3530 0 1 {name=l387 lab=vbcm}
+C {devices/lab_pin.sym} 1610 3500 0 1 {name=l388 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1470 3500 0 0 {name=M12c
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1450 3500 0 0 {name=l381 lab=pb}
+C {devices/lab_pin.sym} 1490 3470 0 1 {name=l382 lab=vdd}
+C {devices/lab_pin.sym} 1490 3530 0 1 {name=l383 lab=vbcm}
+C {devices/lab_pin.sym} 1490 3500 0 1 {name=l384 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 3500 0 0 {name=M12b
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1330 3500 0 0 {name=l377 lab=pb}
+C {devices/lab_pin.sym} 1370 3470 0 1 {name=l378 lab=vdd}
+C {devices/lab_pin.sym} 1370 3530 0 1 {name=l379 lab=vbcm}
+C {devices/lab_pin.sym} 1370 3500 0 1 {name=l380 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 0 0 0 {name=M13
 L=1
 W=2.5
@@ -410,81 +432,9 @@ C {devices/lab_pin.sym} 1330 3800 0 0 {name=l261 lab=vbcm}
 C {devices/lab_pin.sym} 1370 3770 0 1 {name=l262 lab=vbcm_foot}
 C {devices/lab_pin.sym} 1370 3830 0 1 {name=l263 lab=vss}
 C {devices/lab_pin.sym} 1370 3800 0 1 {name=l264 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1470 3800 0 0 {name=M13c
-L=1
-W=2.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1450 3800 0 0 {name=l265 lab=vbcm}
-C {devices/lab_pin.sym} 1490 3770 0 1 {name=l266 lab=vbcm_foot}
-C {devices/lab_pin.sym} 1490 3830 0 1 {name=l267 lab=vss}
-C {devices/lab_pin.sym} 1490 3800 0 1 {name=l268 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1590 3800 0 0 {name=M13d
-L=1
-W=2.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1570 3800 0 0 {name=l269 lab=vbcm}
-C {devices/lab_pin.sym} 1610 3770 0 1 {name=l270 lab=vbcm_foot}
-C {devices/lab_pin.sym} 1610 3830 0 1 {name=l271 lab=vss}
-C {devices/lab_pin.sym} 1610 3800 0 1 {name=l272 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1710 3800 0 0 {name=M13e
-L=1
-W=2.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1690 3800 0 0 {name=l273 lab=vbcm}
-C {devices/lab_pin.sym} 1730 3770 0 1 {name=l274 lab=vbcm_foot}
-C {devices/lab_pin.sym} 1730 3830 0 1 {name=l275 lab=vss}
-C {devices/lab_pin.sym} 1730 3800 0 1 {name=l276 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1830 3800 0 0 {name=M13f
-L=1
-W=2.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1810 3800 0 0 {name=l277 lab=vbcm}
-C {devices/lab_pin.sym} 1850 3770 0 1 {name=l278 lab=vbcm_foot}
-C {devices/lab_pin.sym} 1850 3830 0 1 {name=l279 lab=vss}
-C {devices/lab_pin.sym} 1850 3800 0 1 {name=l280 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 -100 0 0 {name=M61
 L=1
-W=5
+W=6.67
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -500,64 +450,10 @@ C {devices/lab_pin.sym} 1330 -100 0 0 {name=l229 lab=vbnc}
 C {devices/lab_pin.sym} 1370 -130 0 1 {name=l230 lab=vbcm}
 C {devices/lab_pin.sym} 1370 -70 0 1 {name=l231 lab=vbcm_foot}
 C {devices/lab_pin.sym} 1370 -100 0 1 {name=l232 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 4100 0 0 {name=M61b
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1330 4100 0 0 {name=l281 lab=vbnc}
-C {devices/lab_pin.sym} 1370 4070 0 1 {name=l282 lab=vbcm}
-C {devices/lab_pin.sym} 1370 4130 0 1 {name=l283 lab=vbcm_foot}
-C {devices/lab_pin.sym} 1370 4100 0 1 {name=l284 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1470 4100 0 0 {name=M61c
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1450 4100 0 0 {name=l285 lab=vbnc}
-C {devices/lab_pin.sym} 1490 4070 0 1 {name=l286 lab=vbcm}
-C {devices/lab_pin.sym} 1490 4130 0 1 {name=l287 lab=vbcm_foot}
-C {devices/lab_pin.sym} 1490 4100 0 1 {name=l288 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1590 4100 0 0 {name=M61d
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1570 4100 0 0 {name=l289 lab=vbnc}
-C {devices/lab_pin.sym} 1610 4070 0 1 {name=l290 lab=vbcm}
-C {devices/lab_pin.sym} 1610 4130 0 1 {name=l291 lab=vbcm_foot}
-C {devices/lab_pin.sym} 1610 4100 0 1 {name=l292 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M14
 L=2
-W=8
-nf=4
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -574,7 +470,7 @@ C {devices/lab_pin.sym} 1620 -230 0 1 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1620 -200 0 1 {name=l55 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M15
 L=2
-W=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -637,14 +533,18 @@ C {devices/lab_pin.sym} 1950 280 0 0 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 1930 250 0 0 {name=l70 lab=vss}
 
 T {PMOS lines} 2130 -330 0 0 0.3 0.3 {}
-T {vbp: 20 uA in four 5 um fingers at L = 1
-(1 uA/um), the OTA's finger. M62 on vbpc
+T {vbp: 6 uA in one 5 um finger at L = 1
+(1.2 uA/um), the OTA's finger, 1:14 to the
+tail and 1:8 to each source. M62 on vbpc,
+one finger at the OTA cascodes' density,
 holds the diode drain at the sources'
-VDD - 0.26 V. M20 copies the vbn diode
-through M63 on vbnc, so vbn and vbp keep
-their ratio over corners. A copy from nb
-ran 2.4 % off at ss, -20 C, because its
-drain sat 0.24 V below M1's.
+VDD - 0.26 V. M20 is three copies of one
+2.5 um vbcm finger, 7.5 um at 0.8 uA/um,
+through M63 on vbnc at 0.6 uA/um, so vbcm
+and vbp keep their ratio over corners with
+one PMOS finger. A copy from nb ran 2.4 %
+off at ss, -20 C, because its drain sat
+0.24 V below M1's.
 vbpc: cascode replica at 1 uA/um under
 R3, so the source below a PMOS cascode
 sits 2 uA x 140 kOhm, about 0.26 V,
@@ -669,63 +569,9 @@ C {devices/lab_pin.sym} 2130 -200 0 0 {name=l71 lab=vbp_diode}
 C {devices/lab_pin.sym} 2170 -170 0 1 {name=l72 lab=vbp_foot}
 C {devices/lab_pin.sym} 2170 -230 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 2170 -200 0 1 {name=l74 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2150 5200 0 0 {name=M21b
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2130 5200 0 0 {name=l341 lab=vbp_diode}
-C {devices/lab_pin.sym} 2170 5230 0 1 {name=l342 lab=vbp_foot}
-C {devices/lab_pin.sym} 2170 5170 0 1 {name=l343 lab=vdd}
-C {devices/lab_pin.sym} 2170 5200 0 1 {name=l344 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2270 5200 0 0 {name=M21c
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2250 5200 0 0 {name=l345 lab=vbp_diode}
-C {devices/lab_pin.sym} 2290 5230 0 1 {name=l346 lab=vbp_foot}
-C {devices/lab_pin.sym} 2290 5170 0 1 {name=l347 lab=vdd}
-C {devices/lab_pin.sym} 2290 5200 0 1 {name=l348 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2390 5200 0 0 {name=M21d
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2370 5200 0 0 {name=l349 lab=vbp_diode}
-C {devices/lab_pin.sym} 2410 5230 0 1 {name=l350 lab=vbp_foot}
-C {devices/lab_pin.sym} 2410 5170 0 1 {name=l351 lab=vdd}
-C {devices/lab_pin.sym} 2410 5200 0 1 {name=l352 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2150 100 0 0 {name=M20
 L=1
-W=5
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -737,13 +583,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2130 100 0 0 {name=l75 lab=vbn_diode}
+C {devices/lab_pin.sym} 2130 100 0 0 {name=l75 lab=vbcm}
 C {devices/lab_pin.sym} 2170 70 0 1 {name=l76 lab=vbp_feed}
 C {devices/lab_pin.sym} 2170 130 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 2170 100 0 1 {name=l78 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2150 4700 0 0 {name=M20b
 L=1
-W=5
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -755,13 +601,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2130 4700 0 0 {name=l293 lab=vbn_diode}
+C {devices/lab_pin.sym} 2130 4700 0 0 {name=l293 lab=vbcm}
 C {devices/lab_pin.sym} 2170 4670 0 1 {name=l294 lab=vbp_feed}
 C {devices/lab_pin.sym} 2170 4730 0 1 {name=l295 lab=vss}
 C {devices/lab_pin.sym} 2170 4700 0 1 {name=l296 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2270 4700 0 0 {name=M20c
 L=1
-W=5
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -773,64 +619,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2250 4700 0 0 {name=l297 lab=vbn_diode}
+C {devices/lab_pin.sym} 2250 4700 0 0 {name=l297 lab=vbcm}
 C {devices/lab_pin.sym} 2290 4670 0 1 {name=l298 lab=vbp_feed}
 C {devices/lab_pin.sym} 2290 4730 0 1 {name=l299 lab=vss}
 C {devices/lab_pin.sym} 2290 4700 0 1 {name=l300 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2390 4700 0 0 {name=M20d
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2370 4700 0 0 {name=l301 lab=vbn_diode}
-C {devices/lab_pin.sym} 2410 4670 0 1 {name=l302 lab=vbp_feed}
-C {devices/lab_pin.sym} 2410 4730 0 1 {name=l303 lab=vss}
-C {devices/lab_pin.sym} 2410 4700 0 1 {name=l304 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2510 4700 0 0 {name=M20e
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2490 4700 0 0 {name=l305 lab=vbn_diode}
-C {devices/lab_pin.sym} 2530 4670 0 1 {name=l306 lab=vbp_feed}
-C {devices/lab_pin.sym} 2530 4730 0 1 {name=l307 lab=vss}
-C {devices/lab_pin.sym} 2530 4700 0 1 {name=l308 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2630 4700 0 0 {name=M20f
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2610 4700 0 0 {name=l309 lab=vbn_diode}
-C {devices/lab_pin.sym} 2650 4670 0 1 {name=l310 lab=vbp_feed}
-C {devices/lab_pin.sym} 2650 4730 0 1 {name=l311 lab=vss}
-C {devices/lab_pin.sym} 2650 4700 0 1 {name=l312 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2150 0 0 0 {name=M63
 L=1
 W=5
@@ -867,114 +659,6 @@ C {devices/lab_pin.sym} 2130 5000 0 0 {name=l313 lab=vbnc}
 C {devices/lab_pin.sym} 2170 4970 0 1 {name=l314 lab=vbp_diode}
 C {devices/lab_pin.sym} 2170 5030 0 1 {name=l315 lab=vbp_feed}
 C {devices/lab_pin.sym} 2170 5000 0 1 {name=l316 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2270 5000 0 0 {name=M63c
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2250 5000 0 0 {name=l317 lab=vbnc}
-C {devices/lab_pin.sym} 2290 4970 0 1 {name=l318 lab=vbp_diode}
-C {devices/lab_pin.sym} 2290 5030 0 1 {name=l319 lab=vbp_feed}
-C {devices/lab_pin.sym} 2290 5000 0 1 {name=l320 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2390 5000 0 0 {name=M63d
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2370 5000 0 0 {name=l321 lab=vbnc}
-C {devices/lab_pin.sym} 2410 4970 0 1 {name=l322 lab=vbp_diode}
-C {devices/lab_pin.sym} 2410 5030 0 1 {name=l323 lab=vbp_feed}
-C {devices/lab_pin.sym} 2410 5000 0 1 {name=l324 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2510 5000 0 0 {name=M63e
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2490 5000 0 0 {name=l325 lab=vbnc}
-C {devices/lab_pin.sym} 2530 4970 0 1 {name=l326 lab=vbp_diode}
-C {devices/lab_pin.sym} 2530 5030 0 1 {name=l327 lab=vbp_feed}
-C {devices/lab_pin.sym} 2530 5000 0 1 {name=l328 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2630 5000 0 0 {name=M63f
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2610 5000 0 0 {name=l329 lab=vbnc}
-C {devices/lab_pin.sym} 2650 4970 0 1 {name=l330 lab=vbp_diode}
-C {devices/lab_pin.sym} 2650 5030 0 1 {name=l331 lab=vbp_feed}
-C {devices/lab_pin.sym} 2650 5000 0 1 {name=l332 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2750 5000 0 0 {name=M63g
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2730 5000 0 0 {name=l333 lab=vbnc}
-C {devices/lab_pin.sym} 2770 4970 0 1 {name=l334 lab=vbp_diode}
-C {devices/lab_pin.sym} 2770 5030 0 1 {name=l335 lab=vbp_feed}
-C {devices/lab_pin.sym} 2770 5000 0 1 {name=l336 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2870 5000 0 0 {name=M63h
-L=1
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2850 5000 0 0 {name=l337 lab=vbnc}
-C {devices/lab_pin.sym} 2890 4970 0 1 {name=l338 lab=vbp_diode}
-C {devices/lab_pin.sym} 2890 5030 0 1 {name=l339 lab=vbp_feed}
-C {devices/lab_pin.sym} 2890 5000 0 1 {name=l340 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2150 -100 0 0 {name=M62
 L=0.5
 W=5
@@ -993,60 +677,6 @@ C {devices/lab_pin.sym} 2130 -100 0 0 {name=l233 lab=vbpc}
 C {devices/lab_pin.sym} 2170 -70 0 1 {name=l234 lab=vbp_diode}
 C {devices/lab_pin.sym} 2170 -130 0 1 {name=l235 lab=vbp_foot}
 C {devices/lab_pin.sym} 2170 -100 0 1 {name=l236 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2150 5700 0 0 {name=M62b
-L=0.5
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2130 5700 0 0 {name=l353 lab=vbpc}
-C {devices/lab_pin.sym} 2170 5730 0 1 {name=l354 lab=vbp_diode}
-C {devices/lab_pin.sym} 2170 5670 0 1 {name=l355 lab=vbp_foot}
-C {devices/lab_pin.sym} 2170 5700 0 1 {name=l356 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2270 5700 0 0 {name=M62c
-L=0.5
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2250 5700 0 0 {name=l357 lab=vbpc}
-C {devices/lab_pin.sym} 2290 5730 0 1 {name=l358 lab=vbp_diode}
-C {devices/lab_pin.sym} 2290 5670 0 1 {name=l359 lab=vbp_foot}
-C {devices/lab_pin.sym} 2290 5700 0 1 {name=l360 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2390 5700 0 0 {name=M62d
-L=0.5
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2370 5700 0 0 {name=l361 lab=vbpc}
-C {devices/lab_pin.sym} 2410 5730 0 1 {name=l362 lab=vbp_diode}
-C {devices/lab_pin.sym} 2410 5670 0 1 {name=l363 lab=vbp_foot}
-C {devices/lab_pin.sym} 2410 5700 0 1 {name=l364 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2400 -300 0 0 {name=R3
 W=0.35
 L=145
@@ -1239,8 +869,8 @@ C {devices/lab_pin.sym} 840 630 0 0 {name=l194 lab=vss}
 
 T {line filters} 1080 780 0 0 0.3 0.3 {}
 T {Low-pass filters between the output diodes and the lines that
-reach the column. Without them the diodes' noise, copied up to 14
-times by the OTA tail and 4 times by colload, is the largest part of
+reach the column. Without them the diodes' noise, copied 14 times
+by the OTA tail and 15 times by colload, is the largest part of
 the read noise. vbcm, vbnc and vbpc are left bare, because each adds
 under 6 uV. vocm is left bare, because it has to recover within 50 ns.} 1080 820 0 0 0.2 0.2 {}
 T {vbn: 250 kOhm and 0.13 pF plus the sink
@@ -1272,11 +902,11 @@ resistance follows Vt over that current. M51 carries no
 DC current and adds no 1/f noise. Its noise falls as
 1/(R C^2) above the corner, so most of the MIM
 goes here. The column load settles within about 80 us
-of power-up. Each column swing couples 0.9 %
-onto vbcol through colload's overlap, for the whole
-line. That trims the follower's gain by about 0.8 %,
-linearly, and the column swing that CDS measures
-already includes it.} 1580 1120 0 0 0.2 0.2 {}
+of power-up. Each column swing couples onto vbcol
+through colload's overlap (0.9 % with the earlier
+48 um load), for the whole line. That trims the
+follower's gain slightly, linearly, and the column
+swing that CDS measures already includes it.} 1580 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 850 0 0 {name=M49
 L=2
 W=2

@@ -5,17 +5,19 @@ V {}
 S {}
 E {}
 T {column current sink} -120 -200 0 0 0.4 0.4 {}
-T {W = 48 at L = 2 follows the vbcol density
-(0.625 uA/um), so 30 uA at tt with VDSAT
-about 0.10 V. The current sets the column's
-settling with the follower's gm.} 60 -60 0 0 0.2 0.2 {}
+T {W = 60 in 4 um fingers at L = 2 follows the
+vbcol diode's finger and density (0.75 uA/um),
+so 45 uA at tt. The current sets the column's
+settling with the follower's gm. The follower
+is short and near velocity saturation, so its
+gm grows slowly with current.} 60 -60 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -60 200 0 0 {name=p1 lab=col}
 C {devices/ipin.sym} -100 230 0 0 {name=p2 lab=vbcol}
 C {devices/ipin.sym} -100 260 0 0 {name=p3 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=2
-W=48
-nf=6
+W=60
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
