@@ -211,11 +211,13 @@ vbcol: 3 uA in one 4 um finger at L = 2
 M14 and 1 uA through M50, 1:15.
 vbnc: cascode replica at 2 uA/um on R2,
 so the sink below a cascode sits near
-0.16 V at tt (0.18 V at ff, 1.7 V,
+0.17 V at tt (0.19 V at ff, 1.7 V,
 85 C), and follows its VDSAT over
 corners. A lower node leaves the wide
 sinks too close to triode, a higher one
-costs the outputs their swing.} 1100 80 0 0 0.2 0.2 {}
+costs the outputs their swing. R2 went
+from 45 to 55 um when the OTA's current
+rose by a fifth, to keep 60 dB there.} 1100 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=M10
 L=2
 W=2
@@ -524,7 +526,7 @@ C {devices/lab_pin.sym} 1870 30 0 1 {name=l66 lab=nx}
 C {devices/lab_pin.sym} 1870 0 0 1 {name=l67 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1950 250 0 0 {name=R2
 W=0.35
-L=45
+L=55
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -547,10 +549,12 @@ off at ss, -20 C, because its drain sat
 0.24 V below M1's.
 vbpc: cascode replica at 1 uA/um under
 R3, so the source below a PMOS cascode
-sits 2 uA x 140 kOhm, about 0.26 V,
-under vdd. That leaves the sources
-60 mV above VDSAT at ss, -20 C and
-gives the outputs the rest.} 2150 180 0 0 0.2 0.2 {}
+sits about 0.28 V under vdd at tt. That
+keeps the sources above VDSAT at the
+OTA's raised current and gives the
+outputs the rest. R3 also trims the
+balance: 145 um left the output holds
+at up to 0.7 uA, 160 um at 0.4 uA.} 2150 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2150 -200 0 0 {name=M21
 L=1
 W=5
@@ -679,7 +683,7 @@ C {devices/lab_pin.sym} 2170 -130 0 1 {name=l235 lab=vbp_foot}
 C {devices/lab_pin.sym} 2170 -100 0 1 {name=l236 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2400 -300 0 0 {name=R3
 W=0.35
-L=145
+L=160
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -16,3 +16,28 @@ The limit is the OTA's DC current balance. The AC benches hold vcmfb at vbcm and
 Each single-finger device moves the balance by 0.2 to 0.4 µA at ss and ff, and only the vbn diode moves it the right way. The fourth variant is kept: the vbn diode is one 5 µm finger at 10 µA (1:5.1 to the sinks), while vbp stays at 20 µA (1:3.5 to the tail and 1:2 to the PMOS sources) and vbcm at 10 µA (1:2.5). At the crossings of the specification's ranges the fifth variant read -0.97 µA at ss with res and cap low (`signoff sim sweeps/crossings.toml ota_ac --corner ss_passive_low`), against -0.64 µA for the fourth, so vbcm could not follow.
 
 The saving is 10 µA. The power bench at tt now reads 443.9 µW, with 126.8 µW in the bias and vocm buffer, 38.1 µW in the column load, 3.1 µW in the drivers and 276.0 µW in the OTA and CMFB (`signoff sim signoff/dartcol.toml power --corner tt`, with the drawn OTA), against 461.1 µW and 144.7 µW before. Read noise at tt is 264.12 µV with this bias and the drawn OTA (`signoff sim signoff/dartcol.toml noise --corner tt`), against 265.18 µV before. Going further needs diodes that follow their users over corners in a smaller width, for example a cascoded diode whose width matches the users' total and whose length sets the ratio, which is a different mirror and was not tried.
+
+## Lines at 1:7.5 to 1:15, paying for a faster column
+
+The settle_stretch row needed about a fifth more current in the OTA and about half as much again in the column load, with the column still within 500 µW at tt. That current came out of the bias lines. Each diode is now built from the same single-finger instances as its users, and each ratio is a count of those instances.
+
+| Line | Diode | Users at tt | Ratio |
+|---|---|---|---|
+| vbn | one 5 µm finger, 4 µA (0.8 µA/µm) | 76.35 µm of sinks a side, 61 µA | 1:15 a side |
+| vbcm | two 2.5 µm fingers, 4 µA | 37.5 µm of CMFB sinks a side, 30 µA | 1:7.5 a side |
+| vbp | one 5 µm finger, 6 µA (1.2 µA/µm) | tail 84 µA, sources 48 µA each | 1:14 and 1:8 |
+| vbcol | one 4 µm finger at L = 2, 3 µA | colload, 60 µm in 4 µm fingers, 45 µA | 1:15 |
+
+The vbn and vbcm feeds (M10, M12) are four 1 µA single-finger copies of pb each, so the two densities stay equal over corners. vbp is fed by three copies of one 2.5 µm vbcm finger (7.5 µm at 0.8 µA/µm makes 6 µA), which is the only way to feed a single 5 µm PMOS finger at 1.5 times the NMOS density with whole instances. CMFB refreshes stop at count 34, so the refresh kicks on vbcm are over long before tx.
+
+The first cut failed on the cascodes. It fed a two-finger vbp diode (12 µA) from three vbn copies through two cascode fingers at 1.2 µA/µm, and had M60 and M61 as one 5 µm finger at 0.8 µA/µm. Every diode cascode has to run at its OTA counterpart's density, 0.6 µA/µm for the NMOS cascodes, or its diode's drain sits off the folding node. The diode drains sat 13 mV and the feed's drain 31 mV below the folding node (0.152 V at tt), and each feed finger ran 1.8 % below the vbn diode's. ota_ac then read +1.87, +1.77, +1.22 and +2.08 µA at tt, ss_hot, ss_cold and ff_cold, so none of the AC benches gave a value. A cascode only has to match a voltage, so M60 and M61 are now one 6.67 µm finger each (4 µA at 0.6 µA/µm), M63 is two 5 µm fingers at 0.6 µA/µm and M62 one 5 µm PMOS finger at the OTA cascodes' 1.2 µA/µm. The diode drains then sit within 0.4 to 1.6 mV above the folding node and the feed's 1.3 to 2.1 mV below it over the four corners, and the output holds read as follows.
+
+| Variant | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| before, vbn 10, vbcm 10, vbp 20 µA | +0.23 | +0.11 | +0.06 | +0.38 |
+| first cut, cascodes off density | +1.87 | +1.77 | +1.22 | +2.08 |
+| kept, cascodes at the OTA's density | +0.49 | +0.31 | +0.25 | +0.70 |
+
+Runs: `signoff sim signoff/dartcol.toml ota_ac --corner C`, the first cut on a scratch copy of the bias netlist. The kept cell leaves 0.1 µA of margin at ff_cold. Trimming that would need a sink or source width inside the drawn OTA.
+
+The line currents are 14 µA against 40 µA before. The vbcol diode moved to a 4 µm finger, and colload to 4 µm fingers with it, which halves its current at the same density. With the OTA at 1.2 times its former current and colload at 45 µA, `signoff sim signoff/dartcol.toml power --corner tt` reads 492.46 µW: 76.43 µW in the bias and vocm buffer, 81.26 µW in the column load, 4.35 µW in the drivers and 330.42 µW in the OTA and CMFB. Read noise at tt is 268.73 µV with a bias term of 27.13 µV (`signoff sim signoff/dartcol.toml noise --corner tt`).
