@@ -30,14 +30,17 @@ The settle_stretch row needed about a fifth more current in the OTA and about ha
 
 The vbn and vbcm feeds (M10, M12) are four 1 µA single-finger copies of pb each, so the two densities stay equal over corners. vbp is fed by three copies of one 2.5 µm vbcm finger (7.5 µm at 0.8 µA/µm makes 6 µA), which is the only way to feed a single 5 µm PMOS finger at 1.5 times the NMOS density with whole instances. CMFB refreshes stop at count 34, so the refresh kicks on vbcm are over long before tx.
 
-The first cut failed on the cascodes. It fed a two-finger vbp diode (12 µA) from three vbn copies through two cascode fingers at 1.2 µA/µm, and had M60 and M61 as one 5 µm finger at 0.8 µA/µm. Every diode cascode has to run at its OTA counterpart's density, 0.6 µA/µm for the NMOS cascodes, or its diode's drain sits off the folding node. The diode drains sat 13 mV and the feed's drain 31 mV below the folding node (0.152 V at tt), and each feed finger ran 1.8 % below the vbn diode's. ota_ac then read +1.87, +1.77, +1.22 and +2.08 µA at tt, ss_hot, ss_cold and ff_cold, so none of the AC benches gave a value. A cascode only has to match a voltage, so M60 and M61 are now one 6.67 µm finger each (4 µA at 0.6 µA/µm), M63 is two 5 µm fingers at 0.6 µA/µm and M62 one 5 µm PMOS finger at the OTA cascodes' 1.2 µA/µm. The diode drains then sit within 0.4 to 1.6 mV above the folding node and the feed's 1.3 to 2.1 mV below it over the four corners, and the output holds read as follows.
+The first cut failed on the cascodes. It fed a two-finger vbp diode (12 µA) from three vbn copies through two cascode fingers at 1.2 µA/µm, and had M60 and M61 as one 5 µm finger at 0.8 µA/µm. Every diode cascode has to run at its OTA counterpart's density, 0.6 µA/µm for the NMOS cascodes, or its diode's drain sits off the folding node. The diode drains sat 13 mV and the feed's drain 31 mV below the folding node (0.152 V at tt), and each feed finger ran 1.8 % below the vbn diode's. ota_ac then read +1.87, +1.77, +1.22 and +2.08 µA at tt, ss_hot, ss_cold and ff_cold, so none of the AC benches gave a value. A cascode only has to match a voltage, so M60 and M61 are now one 6.67 µm finger each (4 µA at 0.6 µA/µm), M63 is two 5 µm fingers at 0.6 µA/µm and M62 one 5 µm PMOS finger at the OTA cascodes' 1.2 µA/µm. The diode drains then sit within 0.4 to 1.6 mV above the folding node and the feed's 1.3 to 2.1 mV below it over the four corners.
+
+The raised current cost the OTA about 1.3 dB of gain at balance, and at the crossing of fast process, 1.7 V and 85 °C (res and cap low) ota_ac read 58.70 dB against 60.31 dB before (`signoff sim sweeps/crossings.toml ota_ac --corner ff_hot_low`). The cascode replicas were sized for the old current, so the folding node had dropped 9 mV and the sources had less room above VDSAT. R2 went from 45 to 55 µm (folding node 0.172 V at tt) and R3 from 145 to 160 µm (sources 0.275 V under vdd at tt). That gives 60.36 dB at the crossing, and because the sources' drain voltage also sets their share of the balance, it centres the holds. The output holds read as follows.
 
 | Variant | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | before, vbn 10, vbcm 10, vbp 20 µA | +0.23 | +0.11 | +0.06 | +0.38 |
 | first cut, cascodes off density | +1.87 | +1.77 | +1.22 | +2.08 |
-| kept, cascodes at the OTA's density | +0.49 | +0.31 | +0.25 | +0.70 |
+| cascodes at the OTA's density, R2 45 µm, R3 145 µm | +0.49 | +0.31 | +0.25 | +0.70 |
+| kept, R2 55 µm, R3 160 µm | +0.21 | +0.05 | +0.02 | +0.40 |
 
-Runs: `signoff sim signoff/dartcol.toml ota_ac --corner C`, the first cut on a scratch copy of the bias netlist. The kept cell leaves 0.1 µA of margin at ff_cold. Trimming that would need a sink or source width inside the drawn OTA.
+Runs: `signoff sim signoff/dartcol.toml ota_ac --corner C`, all but the last on scratch copies of the bias netlist. The kept cell reads 62.84, 62.44, 63.50 and 62.81 dB at the four corners. The cost is swing: at ff, 1.7 V, 85 °C the gain-4 pattern reads an INL of 0.1534 % against 0.129 % before (`signoff sim signoff/dartcol.toml cds_g4 --corner ff_cold --at vdd=1.7 --at temp=85` on a scratch copy with the kept bias netlist), still 16 levels.
 
-The line currents are 14 µA against 40 µA before. The vbcol diode moved to a 4 µm finger, and colload to 4 µm fingers with it, which halves its current at the same density. With the OTA at 1.2 times its former current and colload at 45 µA, `signoff sim signoff/dartcol.toml power --corner tt` reads 492.46 µW: 76.43 µW in the bias and vocm buffer, 81.26 µW in the column load, 4.35 µW in the drivers and 330.42 µW in the OTA and CMFB. Read noise at tt is 268.73 µV with a bias term of 27.13 µV (`signoff sim signoff/dartcol.toml noise --corner tt`).
+The line currents are 14 µA against 40 µA before. The vbcol diode moved to a 4 µm finger, and colload to 4 µm fingers with it, which halves its current at the same density. With the OTA at 1.2 times its former current and colload at 45 µA, `signoff sim signoff/dartcol.toml power --corner tt` reads 491.44 µW: 76.42 µW in the bias and vocm buffer, 81.26 µW in the column load, 4.34 µW in the drivers and 329.41 µW in the OTA and CMFB. Read noise at tt is 271.61 µV with a bias term of 25.80 µV (`signoff sim signoff/dartcol.toml noise --corner tt`). The noise bench's bias device lists follow the cell.
