@@ -23,19 +23,26 @@ measured t_settle_ns (117.7 against 118.52 ns at ss_hot).
 
 ## Where the power went
 
-| Block | Before | Now |
+| Block at tt | Before | Now |
 |---|---|---|
-| OTA currents (tail, at tt) | 70 uA | 84 uA |
-| column load (at tt) | 30 uA | 45 uA |
+| OTA tail | 70 uA (nominal) | 85.5 uA |
+| column load | 30.4 uA | 45.1 uA |
 | bias line diodes (vbn, vbcm, vbp) | 40 uA | 14 uA |
 | vbcol diode | 5 uA | 3 uA |
+| power | 460.76 uW | 491.44 uW |
+
+The tail is the startup bench's operating point (`signoff sim signoff/dartcol.toml startup
+--corner tt`), the load current and the power come from the power bench, whose split now reads
+76.42 uW in the bias and vocm buffer, 81.26 uW in the column load, 4.34 uW in the drivers and
+329.41 uW in the OTA and CMFB (`signoff sim signoff/dartcol.toml power --corner tt`).
 
 The follower (1.5/0.15, lvt) is short and its gm grows slowly with current, so the column gains
 less per microwatt than the loop. From a first-order model of the loop on the column trace at
 ss_hot, each nanosecond of loop tau is worth about 4 ns of t_settle, and 10 % on the column's
-speed about 3.5 ns. A scratch copy with the load at 42 uA and one at 45 uA settled within about
-1 ns of each other at ss_hot. The OTA is held at 1.2 times its former current by the 60 dB gain
-row and by the power row: every 1 % on the OTA costs 3.3 uW.
+speed about 3.5 ns. At ss, 1.7 V, -20 C a scratch copy with the load at 42 uA (56 um in 8 um
+fingers) read 113.14 ns and the kept 45 uA load 112.47 ns, with the same OTA bias. The OTA stays
+at 1.2 times its former current because of the power row, where every 1 % on the OTA costs
+3.3 uW, and because of its gain, which fell by about 1.3 dB at balance.
 
 ## Figures
 
