@@ -89,12 +89,17 @@ module sequencer #(
       end
     end else begin
       phase_next[RS]   = 1'b1;
-      phase_next[RST]  = 1'b1;
       phase_next[SHR]  = 1'b1;
       phase_next[CFR]  = 1'b1;
       phase_next[CM1]  = (idle_step == 2'd1);
       phase_next[CM2]  = (idle_step == 2'd3);
       phase_next[GSEL] = phase[GSEL];
+
+      // rst drops for the four counts of the second refresh of the start-up wait. The reset
+      // driver charges its boot capacitor only while rst is low, and rst held high since
+      // power-up would leave it empty for the first line, which then resets floating
+      // diffusion about 0.55 V short.
+      phase_next[RST]  = (refreshes != 6'd1);
     end
   end
 

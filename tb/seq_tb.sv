@@ -8,6 +8,7 @@ module seq_tb;
   localparam int LINE_COUNTS = 100;
   localparam int WARMUP_REFRESHES = 40;
   localparam int WARMUP_CLOCKS = WARMUP_REFRESHES * 4;
+  localparam int PRIME_FROM = 3, PRIME_TO = 6;
   localparam int SAMPLE_COUNT = 65;
   localparam int CLOCK_LIMIT = 4000;
   localparam real SAMPLE_TOLERANCE_V = 0.5e-3;
@@ -157,13 +158,15 @@ module seq_tb;
     return p;
   endfunction
 
-  // Idle refresh: cm1 one count after the sequencer goes idle, cm2 two counts later.
-  function automatic logic [8:0] idle_phase(int idle_count, logic [8:0] held);
+  // Idle refresh: cm1 one count after the sequencer goes idle, cm2 two counts later. In the
+  // start-up wait rst is low in idle counts 3 to 6, the second refresh.
+  function automatic logic [8:0] idle_phase(int idle_count, logic [8:0] held, logic startup);
     logic [8:0] p;
     p = IDLE_PHASE;
     p[GSEL] = held[GSEL];
     p[CM1] = (idle_count % 4 == 1);
     p[CM2] = (idle_count % 4 == 3);
+    if (startup && idle_count >= PRIME_FROM && idle_count <= PRIME_TO) p[RST] = 1'b0;
     return p;
   endfunction
 
@@ -174,6 +177,7 @@ module seq_tb;
   int expect_count;
   int expect_idle_count;
   int clocks_since_reset;
+  logic expect_startup;
   int line_index = -1;
   real line_light;
   logic accept;
@@ -181,13 +185,16 @@ module seq_tb;
   logic reset_since_check = 1'b1;
   logic first_line_due = 1'b1;
   int refreshes_seen = 0;
+  int reset_pulses_seen = 0;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       reset_since_check = 1'b1;
       first_line_due = 1'b1;
       refreshes_seen = 0;
+      reset_pulses_seen = 0;
       expected = IDLE_PHASE;
+      expect_startup = 1'b1;
       expect_running = 1'b0;
       expect_count = 0;
       expect_idle_count = -1;
@@ -199,6 +206,7 @@ module seq_tb;
 
       if (accept) begin
         expect_running = 1'b1;
+        expect_startup = 1'b0;
         expect_count = 0;
         expect_gain4 = gain4;
         line_index++;
@@ -213,7 +221,7 @@ module seq_tb;
       end
 
       if (expect_running) expected = line_phase(expect_count, expected, !expect_gain4);
-      else expected = idle_phase(expect_idle_count, expected);
+      else expected = idle_phase(expect_idle_count, expected, expect_startup);
     end
   end
 
@@ -246,6 +254,7 @@ module seq_tb;
         apart(TX, CFR);
         apart(TX, CM1);
         apart(TX, CM2);
+        if (!phase[RS] && !phase[RST]) fail("rst low while rs was low");
         if (previous[SHR] && !phase[SHR] && !phase[CFR]) fail("cfr fell with shr");
         if (phase[GSEL] !== previous[GSEL] && !(phase[SHR] && previous[SHR]))
           fail("gsel changed while shr was low");
@@ -253,11 +262,14 @@ module seq_tb;
 
       // start-up wait, counted on the outputs
       if (!expect_running && phase[CM1] && !previous[CM1]) refreshes_seen++;
+      if (!expect_running && phase[RST] && !previous[RST]) reset_pulses_seen++;
       if (expect_running && first_line_due) begin
         first_line_due = 1'b0;
-        $display("first line after reset: %0d idle refreshes before it", refreshes_seen);
+        $display("first line after reset: %0d idle refreshes and %0d rst pulses before it",
+                 refreshes_seen, reset_pulses_seen);
         if (refreshes_seen < WARMUP_REFRESHES)
           fail($sformatf("line after only %0d idle refreshes", refreshes_seen));
+        if (reset_pulses_seen < 1) fail("first line after reset with no rst pulse before it");
       end
 
       if (expect_running && expect_count == SAMPLE_COUNT) begin

@@ -1,39 +1,86 @@
-* First accepted line after reset, with the CMFB capacitors starting far off. The row start
-* comes on the clock after rst_n rises and every line after, so the sequencer's own wait is
-* what keeps the first line clean. The lines are dark, because the photodiode collects light
-* from time zero. The error is the first line's output common mode against the third line's,
-* both where shs opens. The deck sets vcmfb_start.
-.include $ROOT/benches/lib/column_bench.spice
-vrow row_source 0 pulse(0 {vdd} 53n 0.5n 0.5n 9n 1u)
+* First accepted line after an unpowered start. The supply ramps from 0 V over the deck's ramp
+* with rst_n low until it ends, so the drivers' boot capacitors, floating diffusion and the bias
+* all start empty, and the CMFB capacitors start far off (the deck sets vcmfb_start). The row
+* start comes every microsecond from 0.6 us after rst_n rises, so the first one is ignored and
+* the second is the first that the sequencer accepts. The light is 0.3 of the photodiode
+* model's full scale from 1 us before the first line's transfer, so every line collects the
+* same charge. The first line's common mode and sample are judged against the third line's,
+* both where shs opens.
+.include $ROOT/spice/colamp.spice
+.include $ROOT/spice/dartcol.spice
+.include $ROOT/benches/lib/sequencer.spice
+.include $ROOT/benches/lib/ppd.spice
+.include $ROOT/benches/lib/colwire.spice
+
+* as in the column bench: junction leakage, not gmin, on floating diffusion
+.options gmin=1e-15
+
+.param release={ramp + 50n} light_on={release + 1.0715u}
+.csparam tstop={release + 4.35u}
+
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+
+vrstn rstn_source 0 pwl(0 0 {release} 0 {release + 0.5n} {vdd})
+rrstn rstn_source rstn 50
+vrow row_source 0 pulse(0 {vdd} {release + 603n} 0.5n 0.5n 9n 1u)
+rrow row_source row 50
 vgain gain_source 0 {vdd}
-vlight light 0 0
+rgain gain_source gain4 50
+xsequencer rstn row gain4 rs rst tx shr cfr gsel shs cm1 cm2 vdd 0 seqdrv
+
+xcolumn vdd 0 pd vref rs rst tx shr cfr gsel shs cm1 cm2 outp outn col dartcol
+xwire col 0 colwire
+xphotodiode pd 0 light ppd
+vlight light 0 pwl(0 0 {light_on} 0 {light_on + 1n} 0.3)
+
+* reference from the bench through 1 kOhm, ramped with the supply
+vref vref_source 0 pwl(0 0 {ramp} 0.75)
+rref vref_source vref 1k
+
+* ADC sampling capacitors, 0.5 pF each
+xadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .ic v(xcolumn.xamp.vcmfb)={vcmfb_start}
 
-* The photodiode starts empty, so the first transfer carries no charge from before time zero.
-.ic v(pd)=1.0
+* The well starts empty, at the level that a transfer leaves it (0.25 V at tt, just above the
+* model's pinning knee). Left at 1 V, the node's own 0.4 fF takes a quarter of the first line's
+* charge before the well begins to fill.
+.ic v(pd)=0.25
 
 .control
-save v(xcolumn.xamp.otap) v(xcolumn.xamp.otan) v(xcolumn.vocm) v(shs) v(rs) v(vdd)
-tran 0.1n 4.75u 0 0.2n
-meas tran powerup_vdd find v(vdd) at=1u
+save v(xcolumn.xamp.otap) v(xcolumn.xamp.otan) v(xcolumn.vocm) v(outp) v(outn) v(shs) v(rs)
++ v(rstn) v(vdd)
+* The sequencer's d_cosim link needs a maximum step of 1 ns once it runs.
+tran 0.1n $&tstop 0 1n
+let powerup_end = tstop - 100n
+meas tran powerup_vdd find v(vdd) at=$&powerup_end
 let half = powerup_vdd / 2
 let powerup_cm = (v(xcolumn.xamp.otap) + v(xcolumn.xamp.otan)) / 2 - v(xcolumn.vocm)
 
-* the first line that runs, wherever it starts, and the third
+* the first line that runs and the third, counted from the release of rst_n
+meas tran released when v(rstn)=$&half rise=1
 let powerup_first = -1
 let powerup_third = -1
-meas tran powerup_first when v(shs)=$&half fall=1 td=100n
-meas tran powerup_third when v(shs)=$&half fall=3 td=100n
+meas tran powerup_first when v(shs)=$&half fall=1 td=$&released
+meas tran powerup_third when v(shs)=$&half fall=3 td=$&released
 if powerup_first < 0 or powerup_third < 0
   echo "powerup: fewer than three lines ran"
 else
   meas tran powerup_cm_first find powerup_cm at=$&powerup_first
   meas tran powerup_cm_third find powerup_cm at=$&powerup_third
-  meas tran first_line_us when v(rs)=$&half rise=1 td=100n
-  let first_line_us = first_line_us * 1e6
+  let hold_first = powerup_first + 20n
+  let hold_third = powerup_third + 20n
+  let sample = v(outp) - v(outn)
+  meas tran sample_first find sample at=$&hold_first
+  meas tran sample_third find sample at=$&hold_third
+  meas tran first_line_us when v(rs)=$&half rise=1 td=$&released
+  let first_line_us = (first_line_us - released) * 1e6
   let cm_error_mv = 1000 * abs(powerup_cm_first - powerup_cm_third)
   let cm_offset_mv = 1000 * powerup_cm_third
-  print first_line_us cm_error_mv cm_offset_mv
+  let sample_third_mv = 1000 * sample_third
+* gain-4 full scale is 4 times 200 mV at the column
+  let sample_error_pct = 100 * abs(sample_first - sample_third) / 0.8
+  print first_line_us cm_error_mv cm_offset_mv sample_third_mv sample_error_pct
 end
 .endc

@@ -50,7 +50,8 @@ rst, shr, cfr, cm1 and cm2. shr opens one count before cfr.
 
 ## Idle, start-up and reset
 
-While no line runs, rs, rst, shr and cfr are high, tx and shs are low, and gsel keeps its value.
+While no line runs, rs, rst, shr and cfr are high (rst with one exception in the start-up wait,
+below), tx and shs are low, and gsel keeps its value.
 cm1 is high one count after the sequencer goes idle and cm2 two counts later, every four counts.
 
 rst_n puts the phases in this idle state at once, with gsel low (gain 4), and restarts the
@@ -58,6 +59,16 @@ start-up wait. After rst_n is released the sequencer ignores row starts until 40
 have run, which is 160 counts (1.6 µs). A row start sampled on the 160th rising clock edge after
 the release is the first one accepted. Note that count 0 of that line takes the place of the 40th
 idle cm2 pulse, so 40 cm1 pulses and 39 cm2 pulses precede it.
+
+In the second refresh of the start-up wait, idle counts 3 to 6 after the release, rst is low
+for four counts. The reset driver charges its boot capacitor only while rst is low, and rst is
+high from rst_n on. Without this pulse the first line after power-up reset floating diffusion
+from an empty boot capacitor: the reset gate reached 1.55 V instead of 3.05 V, floating
+diffusion 1.15 V instead of 1.76 V, and the first sample came out 15 % of full scale low. rs
+stays high through the pulse, so floating diffusion floats only while its row is selected, as
+it does from count 14 of every line. The row-select driver needs no such pulse, because rs
+falls at count 0 of every line, the first one included, and its boot capacitor is charged in
+that count.
 
 ## Row starts
 
@@ -97,6 +108,8 @@ phase vector for each count. The testbench checks, in the middle of each count:
 | the model's sample at count 65 within 0.5 mV of the line's gain times its light | one failure for each line |
 | the model's gain equals the gain asked for with the row start | one failure for each line |
 | at least 40 idle cm1 pulses before the first line after a reset | one failure |
+| an rst pulse in the start-up wait before the first line after a reset | one failure |
+| rst high whenever rs is low | one failure for each count |
 | the idle phases 1 ns after rst_n falls | one failure |
 
 The reset test (`tb/seq_reset_tb.sv`) starts with the clock, rst_n, row_start and gain4 all
