@@ -8,7 +8,7 @@ module seq_tb;
   localparam int LINE_COUNTS = 100;
   localparam int WARMUP_REFRESHES = 40;
   localparam int WARMUP_CLOCKS = WARMUP_REFRESHES * 4;
-  localparam int PRIME_FROM = 3, PRIME_TO = 6;
+  localparam int RST_PULSE_FROM = 3, RST_PULSE_TO = 6;
   localparam int SAMPLE_COUNT = 65;
   localparam int CLOCK_LIMIT = 4000;
   localparam real SAMPLE_TOLERANCE_V = 0.5e-3;
@@ -166,7 +166,7 @@ module seq_tb;
     p[GSEL] = held[GSEL];
     p[CM1] = (idle_count % 4 == 1);
     p[CM2] = (idle_count % 4 == 3);
-    if (startup && idle_count >= PRIME_FROM && idle_count <= PRIME_TO) p[RST] = 1'b0;
+    if (startup && idle_count >= RST_PULSE_FROM && idle_count <= RST_PULSE_TO) p[RST] = 1'b0;
     return p;
   endfunction
 

@@ -1,11 +1,11 @@
-* First accepted line after an unpowered start. The supply ramps from 0 V over the deck's ramp
-* with rst_n low until it ends, so the drivers' boot capacitors, floating diffusion and the bias
-* all start empty, and the CMFB capacitors start far off (the deck sets vcmfb_start). The row
-* start comes every microsecond from 0.6 us after rst_n rises, so the first one is ignored and
-* the second is the first that the sequencer accepts. The light is 0.3 of the photodiode
-* model's full scale from 1 us before the first line's transfer, so every line collects the
-* same charge. The first line's common mode and sample are judged against the third line's,
-* both where shs opens.
+* First accepted line after an unpowered start. The supply ramps from 0 V over the deck's ramp,
+* so the drivers' boot capacitors, floating diffusion and the bias all start empty, and the CMFB
+* capacitors start far off (the deck sets vcmfb_start). rst_n is released 5 us after the ramp
+* ends, the time that the specification's start-up row gives the bias. The row start comes
+* every microsecond from 0.6 us after rst_n rises, so the first one is ignored and the second
+* is the first that the sequencer accepts. The light is 0.3 of the photodiode model's full
+* scale from 1 us before the first line's transfer, so every line collects the same charge. The
+* first line's common mode and sample are judged against the third line's, both where shs opens.
 .include $ROOT/spice/colamp.spice
 .include $ROOT/spice/dartcol.spice
 .include $ROOT/benches/lib/sequencer.spice
@@ -15,7 +15,7 @@
 * as in the column bench: junction leakage, not gmin, on floating diffusion
 .options gmin=1e-15
 
-.param release={ramp + 50n} light_on={release + 1.0715u}
+.param release={ramp + 5u} light_on={release + 1.0715u}
 .csparam tstop={release + 4.35u}
 
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
