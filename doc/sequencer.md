@@ -63,12 +63,12 @@ idle cm2 pulse, so 40 cm1 pulses and 39 cm2 pulses precede it.
 In the second refresh of the start-up wait, idle counts 3 to 6 after the release, rst is low
 for four counts. The reset driver charges its boot capacitor only while rst is low, and rst is
 high from rst_n on. Without this pulse the first line after power-up reset floating diffusion
-from an empty boot capacitor: the reset gate reached 1.55 V instead of 3.05 V, floating
-diffusion 1.15 V instead of 1.76 V, and the first sample came out 15 % of full scale low. rs
-stays high through the pulse, so floating diffusion floats only while its row is selected, as
-it does from count 14 of every line. The row-select driver needs no such pulse, because rs
-falls at count 0 of every line, the first one included, and its boot capacitor is charged in
-that count.
+from an empty boot capacitor. In the power-up bench at tt the reset gate then reached 1.64 V
+instead of 3.15 V, floating diffusion 1.15 V instead of 1.76 V, and the first line's sample
+came out 36 mV (4.5 % of full scale) low. rs stays high through the pulse, so floating
+diffusion floats only while its row is selected, as it does from count 14 of every line. The
+row-select driver needs no such pulse, because rs falls at count 0 of every line, the first one
+included, and its boot capacitor is charged in that count.
 
 ## Row starts
 

@@ -1,0 +1,90 @@
+# First line after an unpowered start
+
+The reset driver (rstdrv) charges its boot capacitor only while its input is low, and the
+sequencer held rst high from rst_n on, through the whole start-up wait. After an unpowered
+start the first line therefore reset floating diffusion from an empty boot capacitor. In a
+scratch run of the power-up bench at tt (gain 4, 0.3 of full-scale light on every line, rst_n
+released at the end of a 10 us supply ramp) the reset gate reached only 1.64 V on the first line
+against 3.15 V on the third, floating diffusion reset to 1.15 V against 1.76 V, and the column's
+reset level was 0.51 V against 1.02 V. The second line is normal, because rst falls at count 14
+of the first. The power-up benches could not see this, because they started from the idle state
+with the driver charged (.ic).
+
+## Fix
+
+The sequencer now drops rst for four counts in the second refresh of the start-up wait (idle
+counts 3 to 6 after rst_n is released), with rs held high, so floating diffusion floats only
+with its row selected. The reset gate then reaches 3.15 V on the first line and floating
+diffusion resets to 1.764 V, as on later lines. The testbench checks the pulse against its
+reference, and counts a failure for a first line with no rst pulse before it and for any count
+with rst low while rs is low (see the sequencer's document).
+
+The row-select driver starts the same way but needs no pulse. Its boot capacitor is charged at
+count 0 of every line, the first one included, so the row line is boosted (2.23 V at tt) from
+count 1 on. Before the first line it idles at 1.33 V and holds the column at 0.64 V instead of
+about 1.0 V. A scratch variant that also dropped rs for one count in the wait gave 1.36 % of
+full scale on the first line against 1.29 % without it (same bench, rst_n released at the end
+of the ramp), so that idle level costs nothing that the bench can see.
+
+## Bench
+
+Both power-up benches now start unpowered. The supply ramps from 0 V in 10 us, rst_n is
+released 5 us after the ramp ends, and the first accepted row start comes 1.6 us later. The
+light is 0.3 of the photodiode model's full scale from 1 us before the first transfer, so every
+line collects the same charge. Besides the common-mode error, the benches print the first
+line's sample against the third line's in % of the 800 mV gain-4 full scale
+(sample_error_pct), and the row first_line_sample holds powerup_low's to 0.1 %.
+
+rst_n waits 5 us because the specification's start-up row gives the bias that long, and the
+column can't run before its bias. With rst_n released at the end of the ramp, ss_cold failed
+both common-mode rows (288 mV with vcmfb starting at 0 V, 310 mV from the supply) and read the
+first sample 11.3 % of full scale low (327.5 mV against 418.2 mV). The vocm buffer's output was
+at 0.57 V when the first line began and reached 0.77 V only about 4 us after the ramp, so the
+CMFB had been refreshing towards a moving target. The start-up row does not see this, because
+it judges the reference and tail currents only. The datasheet should say that rst_n is held
+low for 5 us after the supply is up.
+
+The photodiode's well starts at 0.25 V, the level that a transfer leaves it at tt. Started at
+1.0 V, the node's own 0.4 fF (mostly the transfer gate's source junction) took a quarter of the
+first line's charge before the well began to fill, and the first sample read 12 % of full scale
+low with the fix, 15 % without it. Most of the 12 to 13 % that the design review gave for this
+fault came from that start, not from the reset driver. With the well started at 0.25 V, the
+empty boot capacitor alone cost the first line 36 mV (4.5 % of full scale) at tt.
+
+## Figures
+
+Every run is `signoff sim signoff/dartcol.toml BENCH --corner C` on the extracted core, with
+BENCH powerup_low (vcmfb starting at 0 V) or powerup_high (at the supply). The sequencer before
+the fix was run the same way in a scratch copy. Both benches print sample_error_pct, and the
+row judges powerup_low's.
+
+| Corner | Sequencer | rst_n released | sample error, low / high | common-mode error, low / high |
+|---|---|---|---|---|
+| tt | before the fix | at the ramp's end | 3.15 % / | 0.43 mV / |
+| tt | with the pulse | at the ramp's end | 1.32 % / 1.32 % | 0.81 mV / 1.03 mV |
+| ss_hot | with the pulse | at the ramp's end | 1.64 % / 1.67 % | 0.57 mV / 1.77 mV |
+| ss_cold | with the pulse | at the ramp's end | 11.34 % / 12.67 % | 288.0 mV / 310.3 mV |
+| ff_cold | with the pulse | at the ramp's end | 0.60 % / 0.56 % | 2.64 mV / 2.55 mV |
+| tt | with the pulse | 5 us after | 0.456 % / 0.469 % | 4.08 mV / 4.44 mV |
+| ss_hot | with the pulse | 5 us after | 1.123 % / 1.081 % | 5.62 mV / 5.23 mV |
+| ss_cold | with the pulse | 5 us after | 0.415 % / 0.465 % | 6.37 mV / 6.91 mV |
+| ff_cold | with the pulse | 5 us after | 0.287 % / 0.269 % | 3.35 mV / 2.93 mV |
+
+The 1 ms ramp is too long for CI, because the sequencer's link needs a 1 ns maximum step (about
+35 minutes a run). It was run once at tt in a scratch copy with ramp = 1m in
+`benches/powerup_low.sp` and rst_n released 50 ns after the ramp, by the same command.
+
+## What is left
+
+first_line_sample misses 0.1 % at every corner. At tt most of it is the column load's gate line.
+vbcol comes from the bias cell through its MOS-resistor filter (some 9 MOhm on 0.53 pF), so it
+is still charging when the lines start. With rst_n released at the end of the ramp it was
+0.486 V then, 0.554 V on the first line and 0.578 V on the third, and the samples fell as the
+load current grew (424.6, 418.1 and 414.3 mV). With the load's gate held by a bench source at
+0.635 V in a scratch copy, the first line came within 0.159 % of the third, and with rst_n
+released at 20 us, within 0.31 %. The filter needs some 15 us or more to settle to what 0.1 %
+asks, and a fix belongs to the bias cell (for example a path that charges the filter's capacitor
+while the generator starts). The sequencer's start-up wait can't cover it, because every column
+bench starts its lines 1.9 us after reset. At ss_cold and ff_cold the first line reads low, not
+high, so part of what is left there is the photodiode model's starting level, which was set from
+tt.
