@@ -26,6 +26,18 @@ about 1.0 V. A scratch variant that also dropped rs for one count in the wait ga
 full scale on the first line against 1.29 % without it (same bench, rst_n released at the end
 of the ramp), so that idle level costs nothing that the bench can see.
 
+The sequencer's own checks after the change, run once each:
+
+| Run | Figures |
+|---|---|
+| `signoff sim signoff/dartcol.toml seq_tb --corner tt` | 0 failures, 0 unknown outputs |
+| `sh tb/run_seq_tb.sh` in a scratch copy with the planted transfer-window fault applied | 11 failures, 0 unknown outputs |
+| `signoff sim signoff/dartcol.toml seq_flow --corner tt` | 0 route violations, setup and hold slack 3.949 and 0.428 ns slow, 6.060 and 0.250 ns fast |
+| `signoff sim signoff/dartcol.toml model --corner tt` | agree_mv 0.179 mV |
+
+The testbench, compiled in Icarus against the sequencer without the pulse, counted 10
+failures.
+
 ## Bench
 
 Both power-up benches now start unpowered. The supply ramps from 0 V in 10 us, rst_n is
