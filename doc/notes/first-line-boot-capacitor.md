@@ -66,9 +66,10 @@ empty boot capacitor alone cost the first line 36 mV (4.5 % of full scale) at tt
 ## Figures
 
 Every run is `signoff sim signoff/dartcol.toml BENCH --corner C` on the extracted core, with
-BENCH powerup_low (vcmfb starting at 0 V) or powerup_high (at the supply). The sequencer before
-the fix was run the same way in a scratch copy. Both benches print sample_error_pct, and the
-row judges powerup_low's.
+BENCH powerup_low (vcmfb starting at 0 V) or powerup_high (at the supply). The rows with rst_n
+released at the ramp's end (50 ns after it) are from the bench of commit a256637, and the
+sequencer before the fix was run with that bench in a scratch copy. Both benches print
+sample_error_pct, and the row judges powerup_low's.
 
 | Corner | Sequencer | rst_n released | sample error, low / high | common-mode error, low / high |
 |---|---|---|---|---|
@@ -88,15 +89,26 @@ The 1 ms ramp is too long for CI, because the sequencer's link needs a 1 ns maxi
 
 ## What is left
 
-first_line_sample misses 0.1 % at every corner. At tt most of it is the column load's gate line.
-vbcol comes from the bias cell through its MOS-resistor filter (some 9 MOhm on 0.53 pF), so it
-is still charging when the lines start. With rst_n released at the end of the ramp it was
-0.486 V then, 0.554 V on the first line and 0.578 V on the third, and the samples fell as the
-load current grew (424.6, 418.1 and 414.3 mV). With the load's gate held by a bench source at
-0.635 V in a scratch copy, the first line came within 0.159 % of the third, and with rst_n
-released at 20 us, within 0.31 %. The filter needs some 15 us or more to settle to what 0.1 %
-asks, and a fix belongs to the bias cell (for example a path that charges the filter's capacitor
-while the generator starts). The sequencer's start-up wait can't cover it, because every column
-bench starts its lines 1.9 us after reset. At ss_cold and ff_cold the first line reads low, not
-high, so part of what is left there is the photodiode model's starting level, which was set from
-tt.
+first_line_sample misses 0.1 % at every corner, for two reasons, neither of them in the
+sequencer or the drivers.
+
+The column load's gate line is the first. vbcol comes from the bias cell through its
+MOS-resistor filter (some 9 MOhm on 0.53 pF), so it is still charging when the lines start, and
+the load current grows from line to line. With rst_n released at the end of the ramp, at tt,
+vbcol was 0.486 V then, 0.554 V on the first line and 0.578 V on the third, and the samples fell
+as it rose (424.6, 418.1 and 414.3 mV). With the load's gate held by a bench source at 0.635 V,
+the first line came within 0.159 % of the third, and with rst_n released at 20 us, within 0.31 %
+(both in copies of the tt deck run in ngspice alone). With rst_n 5 us after the ramp it is
+most of the 0.456 % at tt. The filter needs some 15 us or more to settle as far as 0.1 % asks,
+and the fix belongs to the bias cell, for example a path that charges the filter's capacitor
+while the generator starts. The sequencer's start-up wait can't cover it, because every column
+bench starts its lines 1.9 us after reset.
+
+The photodiode model's starting level is the second. A transfer leaves its empty well at a
+level that moves with the corner (0.234 V at ss_cold, 0.249 V at tt, 0.275 V at ss_hot, from
+copies of the decks above run with their traces saved), and the bench starts it at 0.25 V.
+At ss_hot the first line therefore collected 1.9 % more charge than the third (floating
+diffusion moved 119.0 mV against 116.8 mV) and at ss_cold 1.1 % less (114.7 against
+116.0 mV), which is most of their errors. The load's gate line adds about 0.17 % at both. A
+model that stores the well's charge directly, started at zero charge, would not depend on the
+corner here.
