@@ -43,9 +43,9 @@ xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .ic v(xcolumn.xamp.vcmfb)={vcmfb_start}
 
-* The well starts empty, at the level that a transfer leaves it (0.25 V at tt, just above the
-* model's pinning knee). Left at 1 V, the node's own 0.4 fF takes a quarter of the first line's
-* charge before the well begins to fill.
+* The well starts empty, at the level that a transfer leaves it at tt, just above the model's
+* pinning knee (0.234 V at ss_cold, 0.275 V at ss_hot). Left at 1 V, the node's own 0.4 fF takes
+* a quarter of the first line's charge before the well begins to fill.
 .ic v(pd)=0.25
 
 .control
