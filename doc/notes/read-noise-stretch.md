@@ -107,4 +107,7 @@ cascode lines so that sinks and sources can run at a higher overdrive.
 Attempt 1 alone is worth keeping in view for the settling work. It takes 12.6 uV off the read
 noise and 35.6 uW off the column's power, raises the gain at the swing crossing, keeps 16
 levels there, and moves settle at ss_hot by 0.2 ns, because the column sets the settling tail.
-Its loop margins and the crossings other than ff, 1.7 V, 85 C were not run.
+Its loop margins at ss_cold (`loop_ac --corner ss_cold`) are 79.5 deg in reset, 80.5 deg at
+gain 1 and 87.7 deg at gain 4. The OTA's schematic as built gives none there, because its DC
+holds carry 1.12 uA against the bench's 0.8 uA bound (the drawn OTA passes in CI). The other
+corners and crossings were not run for it.
