@@ -12,7 +12,9 @@ about 14 um2.} -120 -240 0 0 0.25 0.25 {}
 T {transfer gate, L = 0.5 to cut DIBL, so the
 empty well ends at the same level after a
 bright line as after a dark one. Its source is
-the pinned diode's own n region (as = ps = 0).} -120 90 0 0 0.2 0.2 {}
+drawn at minimum, 0.29 um past the gate, and
+that junction is the only capacitance on pd:
+the photodiode model adds none.} -120 90 0 0 0.2 0.2 {}
 T {reset, gate driven about 0.9 V above
 VDD, so FD resets hard to VDD} 140 90 0 0 0.2 0.2 {}
 T {source follower 1.5 / 0.15. FD follows the
@@ -45,8 +47,8 @@ nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as=0
-ps=0
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8

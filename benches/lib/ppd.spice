@@ -1,49 +1,45 @@
 * Pinned photodiode bench model
 *
-* The well holds photo electrons on cwell below the pinning voltage. Above it
-* the well is empty and only cempty is left, so the node floats up to the
-* transfer-gate channel.
+* The well is a stored charge behind a one-way barrier to pd, the transfer gate's source. The
+* model puts no capacitance on pd, so the node is the transfer gate's own source junction and
+* overlap as drawn in pixel4t, which the extracted pixel will carry too. Electrons cross the
+* barrier only while pd sits above the well's potential, at a rate that falls to zero with the
+* charge left, so every transfer empties the well and nothing flows back into it. Whatever the
+* falling tx edge leaves on pd stays there and goes to floating diffusion with the next transfer.
 *
-* v(light) = 1 V is full scale, a charge of qfull per line. The photocurrent
-* flows during the whole line, so step v(light) right after tx falls and
-* every line reads the charge of its own level. What arrives while tx is open
-* passes straight to FD within the same line.
+* v(light) = 1 V is full scale, a charge of qfull per line. The photocurrent flows during the
+* whole line, so step v(light) right after tx falls and every line reads the charge of its own
+* level. What arrives while tx is open passes straight to FD within the same line.
 *
-* The well is full at qwell, 1.1 times full scale. Charge beyond it spills
-* into a drain, as a real pinned diode blooms over its barrier, so an
-* overexposed line moves FD by no more than about 1.1 times the full-scale
-* swing. cempty is 0.1 fF because an empty pinned diode is depleted and holds
-* next to no charge.
+* The well is full at qwell, 1.1 times full scale, and charge beyond it spills into a drain, so
+* an overexposed line moves FD by no more than about 1.1 times the full-scale swing.
 *
-* qfull = 4.1 fC suits the pixel with its FD capacitor: in the settling bench
-* 0.61 of it gives 200 mV of delta-vcol at tt and at ss, 1.7 V, -20 C, so full
-* scale is about 330 mV of column swing.
-*
-* Caveat: a dark line after twice full-scale light still reads 1.6 % (gain 1)
-* and 1.7 % (gain 4) of full scale high at tt in the lag bench, and nearly as
-* much after a line at full scale. The empty node idles either above the knee,
-* where the tx edges lift it to the clamp and it never conducts, or in the
-* knee after a lit line, where every dark transfer takes some of its charge.
-* Floating diffusion stays above the channel in both.
+* Full scale at tt is given in the note on this model, with its run.
 
 .subckt ppd pd vss light
-+ qfull=4.1f tline=1u cwell=40f cempty=0.1f vpinned=0.2 vsmooth=0.01
-+ vclamp=1.5 gclamp=1m qwell={1.1 * qfull} gspill=10u vspill=2m
++ qfull=4.1f tline=1u cwell=40f vpinned=0.7 vbarrier=0.01 ttransfer=0.5n
++ qwell={1.1 * qfull} gspill=10u vspill=2m cstate=1n rstate=1T
 
-* well capacitance, cwell below the pinning voltage and cempty above it
-cwell pd vss q = 'cempty * v(pd, vss)
-+ - (cwell - cempty) * vsmooth * ln(1 + exp((vpinned - v(pd, vss)) / vsmooth))'
-
-* The transfer gate's channel charge has little but cempty to land on when it
-* turns on. Cap the empty node so that the charge split at the edges stays
-* bounded, as the real pinned well does.
-bclamp pd vss i = gclamp * vsmooth * ln(1 + exp((v(pd, vss) - vclamp) / vsmooth))
+* Stored charge in units of qfull, held on a state capacitor that keeps the well's fraction
+* of a femtocoulomb far above ngspice's charge tolerance. rstate only defines the operating
+* point and loses 1e-9 of the charge per line.
+cstate charge vss {cstate}
+rstate charge vss {rstate}
 
 * photo electrons
-bphoto pd vss i = qfull / tline * max(v(light, vss), 0)
+bphoto vss charge i = {cstate} / tline * max(v(light, vss), 0)
+
+* Barrier to pd, open while pd is above the well's potential (vpinned less the charge on
+* cwell). ttransfer is the diffusion time across the diode's 3.7 um side, L^2 / (pi^2 D) with
+* D = 30 cm2/s. vpinned lies between the levels pd rests at between lines and during the
+* transfer, so the charge waits in the well until tx opens and pd stays still meanwhile.
+bbarrier charge vss i = {cstate} / ttransfer * max(v(charge, vss), 0)
++ * 0.5 * (1 + tanh((v(pd, vss) - vpinned + max(v(charge, vss), 0) * qfull / cwell) / (2 * vbarrier)))
+bdeliver pd vss i = qfull / ttransfer * max(v(charge, vss), 0)
++ * 0.5 * (1 + tanh((v(pd, vss) - vpinned + max(v(charge, vss), 0) * qfull / cwell) / (2 * vbarrier)))
 
 * full well: the spill turns on within a few mV of the level that holds qwell
-bspill vss pd i = gspill * vspill
-+ * ln(1 + exp((vpinned - qwell / cwell - v(pd, vss)) / vspill))
+bspill charge vss i = {cstate} / qfull * gspill * vspill
++ * ln(1 + exp((v(charge, vss) * qfull - qwell) / cwell / vspill))
 
 .ends ppd
