@@ -14,17 +14,23 @@
 * The well is full at qwell, 1.1 times full scale, and charge beyond it spills into a drain, so
 * an overexposed line moves FD by no more than about 1.1 times the full-scale swing.
 *
-* Full scale at tt is given in the note on this model, with its run.
+* Caveat: the transfer ends in the transfer gate's subthreshold tail, so the level it leaves
+* pd at depends on the photocurrent still flowing when tx closes and on the lines before. A dark
+* line after a bright one reads 1.7 to 2.1 % of full scale high (lag bench, every corner).
+*
+* qfull = 4.1 fC gives 326 mV of column swing at tt, the slope of delta-vcol against light over
+* the 16 levels of `signoff sim signoff/dartcol.toml cds_g1 --corner tt`.
 
 .subckt ppd pd vss light
 + qfull=4.1f tline=1u cwell=40f vpinned=0.7 vbarrier=0.01 ttransfer=0.5n
 + qwell={1.1 * qfull} gspill=10u vspill=2m cstate=1n rstate=1T
 
 * Stored charge in units of qfull, held on a state capacitor that keeps the well's fraction
-* of a femtocoulomb far above ngspice's charge tolerance. rstate only defines the operating
-* point and loses 1e-9 of the charge per line.
+* of a femtocoulomb far above ngspice's charge tolerance. The leak only defines the operating
+* point and loses 1e-9 of the charge per line. It is a B source rather than a resistor because
+* the noise bench counts on a silent photodiode.
 cstate charge vss {cstate}
-rstate charge vss {rstate}
+bleak charge vss i = v(charge, vss) / rstate
 
 * photo electrons
 bphoto vss charge i = {cstate} / tline * max(v(light, vss), 0)
