@@ -48,3 +48,30 @@ where the well's 40 fF swallows what the 0.2 fF overlap moves, and the restoring
 off there by design. It is not built. What the model still lacks is an empty node that the
 transfer gate's edges cannot drive into the well, as a depleted pinned diode's potential can't be.
 
+
+## Attempts with the stored-well model
+
+The photodiode model was then rebuilt as a stored charge behind a one-way barrier to the transfer
+gate's source, which now has its drawn junction (see the note on the photodiode model with a
+stored well). Each attempt below is the lag bench, `signoff sim signoff/dartcol.toml lag --corner
+C`, with the model's parameters as given.
+
+| Attempt | Model | Corner | lag g1 | lag g4 |
+|---|---|---|---|---|
+| 8 | vpinned 0.2 V, ttransfer 2 ns | tt | 2.14 % | 2.26 % |
+| 8 | vpinned 0.2 V, ttransfer 2 ns | ss_cold | 2.02 % | 2.12 % |
+| 9 | vpinned 0.7 V, ttransfer 2 ns | tt | 2.09 % | 2.21 % |
+| 10 | vpinned 0.7 V, ttransfer 0.5 ns (built) | tt | 1.80 % | 1.92 % |
+| 10 | vpinned 0.7 V, ttransfer 0.5 ns (built) | ss_hot | 2.04 % | 2.09 % |
+| 10 | vpinned 0.7 V, ttransfer 0.5 ns (built) | ss_cold | 1.71 % | 1.80 % |
+| 10 | vpinned 0.7 V, ttransfer 0.5 ns (built) | ff_cold | 1.62 % | 1.69 % |
+
+A diagnostic run on a scratch copy of the bench with the built model, the bright lines' light
+switched off as their tx rises instead of as it falls, read 0.66 % (gain 1) and 0.73 % (gain 4)
+at tt. About 60 % of the lag is therefore the photocurrent still flowing through the transfer
+gate when it closes, which holds the transfer gate's source some 90 mV lower than a dark transfer
+leaves it (1.147 V against 1.238 V at tt, scratch transient of the column with the model of
+attempt 8). The rest is the transfer gate's subthreshold tail, in which a dark line after a lit
+one ends higher than the lit line did. Both are charge on the transfer gate's source and would be
+the same in the drawn pixel, so no value of the model's own parameters meets the row. The row
+stays unmet with its best figure.

@@ -11,5 +11,16 @@ Runs: the lag bench at tt (`signoff sim signoff/dartcol.toml lag --corner tt`, t
 
 ## Fix
 
-The photodiode model must leave the empty node in the same state after every line. Two things in the present model stand in the way. The clamp puts electrons into the node whenever the tx edge lifts it above 1.5 V, which a real pinned diode never does, and a 0.1 fF node beside 0.2 fF of gate overlap moves by most of the tx swing. A depleted pinned diode keeps its potential at the pinning level when empty, so the next model should pin the empty node without a source of charge, for example with a depletion capacitance that the transfer gate can't empty, and must be checked first for the lag bench's dark-after-dark line starting from either state. Only then does a lower transfer-gate high level or full well become worth weighing.
+The model now keeps the well as a stored charge behind a one-way barrier to pd, and pd is the
+transfer gate's source junction as drawn (see the note on the photodiode model with a stored
+well). The clamp and cempty are gone, the tx edges move pd by about +0.62 and -0.66 V, and no
+electron goes from pd back into the well.
 
+The empty node still has two states, now of the transfer gate's source. Started at 1.0 V, pd is
+lifted by the rising tx edge to 1.66 V, above the channel, and no dark line transfers. After any
+lit line pd rests at 0.44 to 0.60 V between lines at tt and ends every transfer in the transfer
+gate's subthreshold tail, where its level depends on the photocurrent at the end of the pulse
+and on how many dark lines came before. A dark line after dark therefore reads -0.78 mV at the
+gain-4 output from the first state and 6.1, 3.0, 1.9 and 1.3 mV on lines 1 to 4 from a start at
+0.1 V (scratch column transient at tt, dark lines at gain 4). The lag and repeatability benches
+read the same effect, and the fix lies in the pixel, not in the model.
