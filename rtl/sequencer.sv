@@ -12,7 +12,9 @@
 // (the plan has two, counts 99 and 0). When rs fell in the same count as rst rose, the
 // follower's source jumped as its current stopped and carried floating diffusion 0.1 V above
 // VDD before the boosted gate had the reset device on. rst stays high whenever rs is low, so
-// floating diffusion never floats while its row is deselected. After reset it
+// floating diffusion never floats while its row is deselected. tx is high for two counts, 43 and
+// 44, one fewer than the plan's, because the photodiode empties within a few nanoseconds and the
+// count goes to settling. After reset it
 // accepts no row start until WARMUP_REFRESHES idle refreshes have run, so the CMFB has
 // settled before the first line. rst_n puts the phases in that idle state at once.
 
@@ -76,7 +78,7 @@ module sequencer #(
       phase_next[CFR]  = (count_next >= 7'd1) && (count_next < 7'd41);
       phase_next[RST]  = (count_next < 7'd14) || (count_next >= 7'd99);
       phase_next[SHS]  = (count_next >= 7'd20) && (count_next < 7'd65);
-      phase_next[TX]   = (count_next >= 7'd43) && (count_next < 7'd46);
+      phase_next[TX]   = (count_next >= 7'd43) && (count_next < 7'd45);
       phase_next[CM1]  = (count_next >= 7'd2) && (count_next < 7'd34) && (count_next[1:0] == 2'd2);
       phase_next[CM2]  = (count_next >= 7'd2) && (count_next < 7'd34) && (count_next[1:0] == 2'd0);
       phase_next[GSEL] = (count_next >= 7'd2) ? gain1_line : phase[GSEL];

@@ -139,7 +139,7 @@ module seq_tb;
     p[SHR] = in_window(count, 1, 40);
     p[CFR] = in_window(count, 1, 41);
     p[SHS] = in_window(count, 20, 65);
-    p[TX]  = in_window(count, 43, 46);
+    p[TX]  = in_window(count, 43, 45);
 
     // The reset loop stays as it was at count 0: closed after idle, open after a line.
     if (count == 0) begin

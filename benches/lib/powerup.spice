@@ -43,10 +43,12 @@ xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .ic v(xcolumn.xamp.vcmfb)={vcmfb_start}
 
-* The well starts empty, at the level that a transfer leaves it at tt, just above the model's
-* pinning knee (0.234 V at ss_cold, 0.275 V at ss_hot). Left at 1 V, the node's own 0.4 fF takes
-* a quarter of the first line's charge before the well begins to fill.
-.ic v(pd)=0.25
+* The well starts empty and the transfer gate's source at the level it rests at between lines
+* under this light at tt (0.507 V before the third line's transfer; 0.545 V at ss_hot). The
+* first transfer takes the difference to floating diffusion, so the start moves the first
+* sample at the other corners. Started at 0.25 V, the first line read 7.3 % of full scale high
+* at tt.
+.ic v(pd)=0.51
 
 .control
 save v(xcolumn.xamp.otap) v(xcolumn.xamp.otan) v(xcolumn.vocm) v(outp) v(outn) v(shs) v(rs)

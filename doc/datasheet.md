@@ -44,7 +44,7 @@ count given.
 | gsel | changes at 2 | | high for gain 1, which adds three units to each Cf |
 | cm1, cm2 | alternate every 2 counts from 2 to 33 | | CMFB refresh |
 | shs | 20 | 65 | ADC capacitors track, the sample is taken as shs falls |
-| tx | 43 | 46 | charge transfer |
+| tx | 43 | 45 | charge transfer (two counts; the photodiode empties in about 0.5 ns) |
 
 While no line runs, rs, rst, shr and cfr stay high and cm1 and cm2 keep alternating. After rst_n
 the sequencer accepts no row start for 1.6 us, while the CMFB settles.

@@ -26,7 +26,7 @@ edge that begins its count.
 |---|---|---|---|
 | rs | 0 | 1 | 0 of the next line |
 | rst | 1 | 99 | 14 of the next line |
-| tx | 2 | 43 | 46 |
+| tx | 2 | 43 | 45 |
 | shr | 3 | 1 | 40 |
 | cfr | 4 | 1 | 41 |
 | gsel | 5 | changes at 2 (high for gain 1) | |
@@ -38,7 +38,9 @@ At count 0, shr and cfr keep the value they had, so a line started from idle kee
 in reset and a line that follows another keeps it open until count 1. gsel keeps the previous
 line's gain until count 2, where shr is high.
 
-Two phases differ from the line timing of the Dartcol architecture. rs stays high through
+Three phases differ from the line timing of the Dartcol architecture. tx is high for two counts, 43
+and 44, not three: the photodiode bench model's transfer time comes from the device (about 0.5 ns,
+see the photodiode model's note) and the freed count goes to the column's settling. rs stays high through
 count 99 and falls at count 0, so the column sits at its reset level while idle, and the switch
 to the next row is one count long. rst rises at count 99 instead of 4 and stays high through
 count 13, so floating diffusion is held at VDD whenever rs is low. When both changed in the same
@@ -137,5 +139,5 @@ alone.
 | the same, in a copy with the planted transfer-window fault | 11 | 0 |
 
 The first run sampled 10 lines and made 53861 reset checks. The planted fault
-(`tests/faults/seq_tx_window.patch`) ends tx at count 47, and the testbench counts one wrong tx
-bit in each of the 11 lines that reach count 46.
+(`tests/faults/seq_tx_window.patch`) ends tx at count 46, and the testbench counts one wrong tx
+bit in each of the 11 lines that reach count 45.
