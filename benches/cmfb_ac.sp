@@ -9,7 +9,7 @@ Dartcol cmfb_ac: common-mode loop gain at vcmfb
 .param pshr=0 pgsel=0 pshs=1
 
 .subckt rig vdd x y
-xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb vdd bias
 xvocmbuf vdd 0 vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 
 * phases held at rail levels, CMFB refresh on cm2 in reset

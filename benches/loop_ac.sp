@@ -9,7 +9,7 @@ Dartcol loop_ac: differential loop gain at the OTA outputs
 .param pshr=0 pgsel=0 pshs=1
 
 .subckt rig vdd xp xn yp yn
-xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb vdd bias
 xvocmbuf vdd 0 vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 
 * phases held at rail levels, CMFB refresh on cm2 in reset

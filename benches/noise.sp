@@ -23,7 +23,7 @@ vsupply vdd 0 {vdd}
 
 * One column loads the bias lines here. In the slice four columns share them,
 * which adds gate load on each line and can only lower its noise.
-xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb vdd bias
 xvocmbuf vdd 0 vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 
 * pixel with its row selected, reset and transfer off

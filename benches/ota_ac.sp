@@ -2,7 +2,7 @@ Dartcol ota_ac: OTA open-loop gain with CMFB and amplify-phase loads
 .include $ROOT/spice/colamp.spice
 
 vsup vdd 0 {vdd}
-xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb vdd bias
 xvocmbuf vdd 0 vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 
 * gain 4 amplify phase with the ADC capacitors connected

@@ -7,7 +7,7 @@ Vsup vsup 0 pwl(0 {v0} {tramp} {vdd})
 Rsup vsup vdd 1
 Vss vss 0 0
 
-Xdut vdd vss vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+Xdut vdd vss vbp vbpc vbn vbnc vbcm vbcol vtap pb nb vdd bias
 Xvocmbuf vdd vss vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 
 * OTA tail at its node, about 0.78 vdd

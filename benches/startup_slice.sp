@@ -8,7 +8,7 @@ Vsup vsup 0 pwl(0 {v0} {tramp} {vdd})
 Rsup vsup vdd 1
 Vss vss 0 0
 
-Xdut vdd vss vbp vbpc vbn vbnc vbcm vbcol vocm slicebias
+Xdut vdd vss vbp vbpc vbn vbnc vbcm vbcol vocm vdd slicebias
 
 * Each column's bias users are copies of the OTA's own devices and the column load, with
 * their drains held at their working levels: the tail at about 0.78 vdd, the output

@@ -11,7 +11,7 @@ Dartcol vocm_loop: vocm buffer loop gain at the loop amplifier's output, and voc
 .param pplates=1
 
 .subckt vocmrig vdd vr vrb
-xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb vdd bias
 xvocmbuf vdd 0 vtap pb nb vocm vr vrb vocmbuf
 
 * eight Cf units held at vocm through the cfr switches' on-resistance
@@ -33,7 +33,7 @@ iini 0 xi dc 0 ac 1
 * Recovery: a plate precharged to 0.4 V (xlow) or 1.2 V (xhigh) lands on vocm through 1 kOhm
 * at 150 ns, as the eight Cf plates do when cfr closes.
 .subckt landing vdd level=0.8
-xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb vdd bias
 xvocmbuf vdd 0 vtap pb nb vocm vr vr vocmbuf
 xplate plate 0 sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 vpre pre 0 {level}

@@ -1,7 +1,9 @@
 * Dartcol column: bias, pixel with its drivers, column load and column amplifier
-.subckt dartcol vdd vss pd vref rs rst tx shr cfr gsel shs cm1 cm2 outp outn col
+* rst_n is the sequencer's reset input: while it is low the bias cell shorts the column load's
+* gate filter, so the load current is settled when the first line starts.
+.subckt dartcol vdd vss pd vref rs rst tx shr cfr gsel shs cm1 cm2 outp outn col rst_n
 
-xbias vdd vss vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+xbias vdd vss vbp vbpc vbn vbnc vbcm vbcol vtap pb nb rst_n bias
 xvocmbuf vdd vss vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 
 * row lines

@@ -4,8 +4,8 @@
 * cover one column; each line here also runs across the other three amplifiers, about 150 um
 * of metal1 each (Magic's nominal met1 area and fringe give about 0.09 fF/um), so 15 fF per
 * column is added.
-.subckt slicebias vdd vss vbp vbpc vbn vbnc vbcm vbcol vocm
-xbias vdd vss vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+.subckt slicebias vdd vss vbp vbpc vbn vbnc vbcm vbcol vocm rst_n
+xbias vdd vss vbp vbpc vbn vbnc vbcm vbcol vtap pb nb rst_n bias
 xvocmbuf vdd vss vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 
 cwbp vbp vss 45f
@@ -28,9 +28,9 @@ xc gate vss sky130_fd_pr__cap_mim_m3_1 W=24 L=24
 .ends loadfilter
 
 .subckt slice4 vdd vss pd0 pd1 pd2 pd3 vref rs rst tx shr cfr gsel shs cm1 cm2
-+ outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 col0 col1 col2 col3
++ outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 col0 col1 col2 col3 rst_n
 
-xsharedbias vdd vss vbp vbpc vbn vbnc vbcm vbcol vocm slicebias
+xsharedbias vdd vss vbp vbpc vbn vbnc vbcm vbcol vocm rst_n slicebias
 
 xfilter0 vbcol vbcol0 vss loadfilter
 xfilter1 vbcol vbcol1 vss loadfilter

@@ -22,6 +22,7 @@ C {devices/opin.sym} -400 -190 0 0 {name=p8 lab=vbcol}
 C {devices/opin.sym} -400 -160 0 0 {name=p9 lab=vtap}
 C {devices/opin.sym} -400 -130 0 0 {name=p10 lab=pb}
 C {devices/opin.sym} -400 -100 0 0 {name=p11 lab=nb}
+C {devices/ipin.sym} -400 -70 0 0 {name=p12 lab=rst_n}
 
 T {reference core} -20 -330 0 0 0.3 0.3 {}
 T {4 uA a branch at tt. K = 4 and
@@ -996,3 +997,69 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 970 0 0 {name=l223 lab=vbp}
 C {devices/lab_pin.sym} 2300 1030 0 0 {name=l224 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 850 0 0 {name=M52
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2380 850 0 0 {name=l900 lab=rst_n}
+C {devices/lab_pin.sym} 2420 820 0 1 {name=l901 lab=vdd}
+C {devices/lab_pin.sym} 2420 880 0 1 {name=l902 lab=vbcol_fast}
+C {devices/lab_pin.sym} 2420 850 0 1 {name=l903 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=M53
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l904 lab=rst_n}
+C {devices/lab_pin.sym} 2420 970 0 1 {name=l905 lab=vbcol_fast}
+C {devices/lab_pin.sym} 2420 1030 0 1 {name=l906 lab=vss}
+C {devices/lab_pin.sym} 2420 1000 0 1 {name=l907 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1000 0 0 {name=M54
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 1000 0 0 {name=l908 lab=vbcol_fast}
+C {devices/lab_pin.sym} 2620 970 0 1 {name=l909 lab=vbcol}
+C {devices/lab_pin.sym} 2620 1030 0 1 {name=l910 lab=vbcol_diode}
+C {devices/lab_pin.sym} 2620 1000 0 1 {name=l911 lab=vss}
+T {vbcol fast start: while rst_n is low, M54
+shorts M51, so C7 follows the diode as the bias
+starts. Through M51 alone vbcol was 37 mV short
+of the diode at the third line after an unpowered
+start (rst_n 5 us after the supply) and the load
+current grew from line to line. M52 and M53 are
+a minimum inverter from rst_n. M54 is minimum
+size: opening it puts a few fC at most on C7
+(about 4 mV on vbcol at the first line, with the
+column's own pumping through colload, against
+37 mV without it), then M51 holds vbcol as before.
+Off, it leaks less than M51's 9 MOhm.} 2400 1120 0 0 0.2 0.2 {}

@@ -24,7 +24,7 @@ crs rs 0 20f
 crst rst 0 20f
 ctx tx 0 20f
 
-xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb bias
+xbias vdd 0 vbp vbpc vbn vbnc vbcm vbcol vtap pb nb vdd bias
 xvocmbuf vdd 0 vtap pb nb vocm vocm_loop vocm_loop vocmbuf
 xload col vbcol 0 colload
 xamp vdd 0 col vref outp outn vocm vbcm vbp vbpc vbn vbnc shr cfr gsel shs cm1 cm2 colamp

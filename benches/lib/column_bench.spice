@@ -35,7 +35,7 @@ xsequencer rstn row gain4 rs rst tx shr cfr gsel shs cm1 cm2 vdd 0 seqdrv
 .ic v(rs)={vdd} v(shr)={vdd} v(cfr)={vdd} v(xcolumn.fd)={vdd}
 + v(xcolumn.rs_line)={1.2 * vdd} v(xcolumn.xrsdrv.boot)={1.2 * vdd}
 
-xcolumn vdd 0 pd vref rs rst tx shr cfr gsel shs cm1 cm2 outp outn col dartcol
+xcolumn vdd 0 pd vref rs rst tx shr cfr gsel shs cm1 cm2 outp outn col rstn dartcol
 xwire col 0 colwire
 xphotodiode pd 0 light ppd
 

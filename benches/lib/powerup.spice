@@ -15,7 +15,10 @@
 * as in the column bench: junction leakage, not gmin, on floating diffusion
 .options gmin=1e-15
 
-.param release={ramp + 5u} light_on={release + 1.0715u}
+* The first line's tx falls 2062.4 ns after rst_n rises (count 45 of the line accepted at
+* 1603 ns, through the sequencer's output resistor); the light starts 1 us before that, so the
+* first line collects for one line time like the later ones.
+.param release={ramp + 5u} light_on={release + 1.0624u}
 .csparam tstop={release + 4.35u}
 
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -28,7 +31,7 @@ vgain gain_source 0 {vdd}
 rgain gain_source gain4 50
 xsequencer rstn row gain4 rs rst tx shr cfr gsel shs cm1 cm2 vdd 0 seqdrv
 
-xcolumn vdd 0 pd vref rs rst tx shr cfr gsel shs cm1 cm2 outp outn col dartcol
+xcolumn vdd 0 pd vref rs rst tx shr cfr gsel shs cm1 cm2 outp outn col rstn dartcol
 xwire col 0 colwire
 xphotodiode pd 0 light ppd
 vlight light 0 pwl(0 0 {light_on} 0 {light_on + 1n} 0.3)
@@ -44,15 +47,14 @@ xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ic v(xcolumn.xamp.vcmfb)={vcmfb_start}
 
 * The well starts empty and the transfer gate's source at the level it rests at between lines
-* under this light at tt (0.507 V before the third line's transfer; 0.545 V at ss_hot). The
-* first transfer takes the difference to floating diffusion, so the start moves the first
-* sample at the other corners. Started at 0.25 V, the first line read 7.3 % of full scale high
-* at tt.
-.ic v(pd)=0.51
+* under this light at tt (0.4925 V before the third line's transfer, with tx high for two
+* counts). The first transfer takes the difference to floating diffusion, about 0.05 % of full
+* scale a millivolt, so the start moves the first sample at the other corners.
+.ic v(pd)=0.4925
 
 .control
 save v(xcolumn.xamp.otap) v(xcolumn.xamp.otan) v(xcolumn.vocm) v(outp) v(outn) v(shs) v(rs)
-+ v(rstn) v(vdd)
++ v(rstn) v(vdd) v(tx) v(pd) v(xcolumn.fd)
 * The sequencer's d_cosim link needs a maximum step of 1 ns once it runs.
 tran 0.1n $&tstop 0 1n
 let powerup_end = tstop - 100n
@@ -83,6 +85,25 @@ else
   let sample_third_mv = 1000 * sample_third
 * gain-4 full scale is 4 times 200 mV at the column
   let sample_error_pct = 100 * abs(sample_first - sample_third) / 0.8
+* Floating diffusion's swing in each line: from 2 ns before tx rises to where shs opens. The
+* first line's sample scaled by the third line's sample per volt of that swing takes the
+* photodiode model's own difference out (its transfer gate's source starts at the tt level),
+* and leaves what the column and amplifier add to the first line.
+  meas tran tx_first when v(tx)=$&half rise=1 td=$&released
+  meas tran tx_third when v(tx)=$&half rise=3 td=$&released
+  let before_first = tx_first - 2n
+  let before_third = tx_third - 2n
+  meas tran pd_first find v(pd) at=$&before_first
+  meas tran pd_third find v(pd) at=$&before_third
+  meas tran fd_reset_first find v(xcolumn.fd) at=$&before_first
+  meas tran fd_reset_third find v(xcolumn.fd) at=$&before_third
+  meas tran fd_signal_first find v(xcolumn.fd) at=$&powerup_first
+  meas tran fd_signal_third find v(xcolumn.fd) at=$&powerup_third
+  let fd_swing_first_mv = 1000 * (fd_reset_first - fd_signal_first)
+  let fd_swing_third_mv = 1000 * (fd_reset_third - fd_signal_third)
+  let pixel_error_pct = 100 * (fd_swing_first_mv / fd_swing_third_mv - 1)
+  let readout_error_pct = 100 * abs(sample_first - sample_third * fd_swing_first_mv / fd_swing_third_mv) / 0.8
   print first_line_us cm_error_mv cm_offset_mv sample_third_mv sample_error_pct
+  print fd_swing_first_mv fd_swing_third_mv pixel_error_pct readout_error_pct
 end
 .endc

@@ -36,7 +36,7 @@ xsequencer rstn row gain4 rs rst tx shr cfr gsel shs cm1 cm2 vdd 0 seqdrv
 + v(xslice.xcolumn3.xrsdrv.boot)={1.2 * vdd}
 
 xslice vdd 0 pd0 pd1 pd2 pd3 vref rs rst tx shr cfr gsel shs cm1 cm2
-+ outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 col0 col1 col2 col3 slice4
++ outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 col0 col1 col2 col3 rstn slice4
 xwires col0 col1 col2 col3 0 slicewires
 xphotodiode0 pd0 0 light0 ppd
 xphotodiode1 pd1 0 light1 ppd

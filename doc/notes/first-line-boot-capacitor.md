@@ -87,28 +87,55 @@ The 1 ms ramp is too long for CI, because the sequencer's link needs a 1 ns maxi
 35 minutes a run). It was run once at tt in a scratch copy with ramp = 1m in
 `benches/powerup_low.sp` and rst_n released 50 ns after the ramp, by the same command.
 
+## The load's gate filter and the bench's light
+
+Two causes were left after the pulse: the column load's gate line (vbcol), still charging
+through the bias cell's MOS-resistor filter (some 9 MOhm on a 24 x 24 um MIM) when the lines start, and
+the photodiode model's starting level. With tx high for two counts (43 and 44), the run of
+`signoff sim signoff/dartcol.toml powerup_low --corner tt` on 9ad96d0 read 0.466 %. In a copy of
+that deck with vbcol saved, vbcol was 0.597 V when rst_n rose, 0.615 V on the first line and
+0.623 V on the third, still 37 mV short of its diode (0.660 V).
+
+The bias cell now shorts that filter while rst_n is low (M54, minimum nfet, from a minimum
+inverter on the new rst_n pin), so the filter's capacitor follows the diode while the generator
+starts and the sequencer is held. In copies of the same deck run in ngspice alone (tt):
+
+| Change | vbcol first / third line | sample first / third | sample error |
+|---|---|---|---|
+| none | 0.6146 / 0.6225 V | 396.89 / 400.62 mV | 0.466 % |
+| fast start | 0.6630 / 0.6626 V | 378.89 / 385.69 mV | 0.851 % |
+| fast start, light from 1 us before the first tx fall, source at 0.4925 V | 0.6638 / 0.6634 V | 385.83 / 385.74 mV | 0.011 % |
+| light and source as above, no fast start | 0.6143 / 0.6226 V | 404.06 / 400.73 mV | 0.417 % |
+
+With the load's gate settled, the second and third lines read alike (385.66 and 385.69 mV), and
+what was left was the bench. Its light started 9 ns short of one line time before the first
+transfer ends (the first line collected 0.99 of the charge of the later ones), and the
+transfer gate's source started at 0.51 V, its resting level with tx high for three counts, not
+0.4925 V as with two. Both are mended in the bench. Opening M54 leaves vbcol about 4 mV above its
+diode, where the column's own swing through colload holds it on every later line too.
+
+`signoff sim signoff/dartcol.toml powerup_low --corner C` with the fast start and the mended bench:
+
+| Corner | sample error | source before the first / third transfer | FD swing first / third | readout error | common-mode error |
+|---|---|---|---|---|---|
+| tt | 0.021 % | 0.4894 / 0.4925 V | 116.48 / 116.39 mV | 0.018 % | 3.34 mV |
+| ss_hot | 1.526 % | 0.4739 / 0.5300 V | 120.27 / 116.56 mV | 0.020 % | 5.04 mV |
+| ss_cold | 1.003 % | 0.4919 / 0.4543 V | 113.28 / 115.75 mV | 0.019 % | 5.47 mV |
+| ff_cold | 1.398 % | 0.4910 / 0.4306 V | 113.10 / 116.38 mV | 0.044 % | 1.33 mV |
+
+The readout error scales each line's sample by its floating diffusion swing, so it is what the
+bias, drivers, load and amplifier add to the first line, and the row first_line_readout holds it
+to 0.1 %.
+
 ## What is left
 
-first_line_sample misses 0.1 % at every corner, for two reasons, neither of them in the
-sequencer or the drivers.
-
-The column load's gate line is the first. vbcol comes from the bias cell through its
-MOS-resistor filter (some 9 MOhm on 0.53 pF), so it is still charging when the lines start, and
-the load current grows from line to line. With rst_n released at the end of the ramp, at tt,
-vbcol was 0.486 V then, 0.554 V on the first line and 0.578 V on the third, and the samples fell
-as it rose (424.6, 418.1 and 414.3 mV). With the load's gate held by a bench source at 0.635 V,
-the first line came within 0.159 % of the third, and with rst_n released at 20 us, within 0.31 %
-(both in copies of the tt deck run in ngspice alone). With rst_n 5 us after the ramp it is
-most of the 0.456 % at tt. The filter needs some 15 us or more to settle as far as 0.1 % asks,
-and the fix belongs to the bias cell, for example a path that charges the filter's capacitor
-while the generator starts. The sequencer's start-up wait can't cover it, because every column
-bench starts its lines 1.9 us after reset.
-
-The photodiode model's starting level is the second. A transfer leaves its empty well at a
-level that moves with the corner (0.234 V at ss_cold, 0.249 V at tt, 0.275 V at ss_hot, from
-copies of the decks above run with their traces saved), and the bench starts it at 0.25 V.
-At ss_hot the first line therefore collected 1.9 % more charge than the third (floating
-diffusion moved 119.0 mV against 116.8 mV) and at ss_cold 1.1 % less (114.7 against
-116.0 mV), which is most of their errors. The load's gate line adds about 0.17 % at both. A
-model that stores the well's charge directly, started at zero charge, would not depend on the
-corner here.
+first_line_sample is met at tt and missed at the other corners, by the photodiode model alone.
+The transfer gate's source rests between lines at a level that moves with the corner (0.431 to
+0.530 V), the bench starts it at tt's, and the first transfer gives floating diffusion the
+difference times the node's 0.4 fF, about 0.05 % of full scale a millivolt. The deck can't start
+the node at each corner's level without knowing the corner, and the node's level after a
+transfer depends on the level before it, which is the same property that leaves lag and
+repeatability unmet (note on the photodiode model with a stored well). A transfer in the start-up
+wait was tried in a scratch copy of the sequencer (tx high for two counts inside the rst pulse,
+tt): it left the source at 0.5235 V from a 0.4894 V start and at 0.4880 V from 0 V, so one
+transfer does not set the node either. The row stands in `signoff/pending` with its figures.
