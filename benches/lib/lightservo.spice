@@ -8,8 +8,12 @@
 .subckt lightservo outp outn scale take give shift init
 + target=0.8 start=0.6
 
-* sample and scale held at take
-bsense sense 0 v = v(outp, outn)
+* sample and scale held at take. The sense follows the outputs only while take is above 0.3 V,
+* below the switch's 0.4 V off level, so it is live whenever sty conducts. At 0 in the operating
+* point it leaves the column's solution alone: sensing the outputs there left gmin and source
+* stepping failing at ss, 1.7 V, -20 C and the cds benches started from ngspice's transient
+* fallback.
+bsense sense 0 v = (v(take) > 0.3) ? v(outp, outn) : 0
 sty sense y_hold take 0 servo_switch
 cyh y_hold 0 1p
 * the scale is read through a buffer: switched straight onto csh it would share its charge

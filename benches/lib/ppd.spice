@@ -15,11 +15,14 @@
 * an overexposed line moves FD by no more than about 1.1 times the full-scale swing.
 *
 * Caveat: the transfer ends in the transfer gate's subthreshold tail, so the level it leaves
-* pd at depends on the photocurrent still flowing when tx closes and on the lines before. A dark
-* line after a bright one reads 1.7 to 2.1 % of full scale high (lag bench, every corner).
+* pd at depends on the photocurrent still flowing when tx closes and on the lines before. With tx
+* high for two counts a dark line after a bright one reads 3.4 to 3.6 % of full scale high (lag
+* bench, every corner, clean-clone CI run of 7150b8b; 1.7 to 2.1 % with three counts).
 *
-* qfull = 4.1 fC gives 326 mV of column swing at tt, the slope of delta-vcol against light over
-* the 16 levels of `signoff sim signoff/dartcol.toml cds_g1 --corner tt`.
+* qfull = 4.1 fC gives 318 mV of column swing at tt, the slope of delta-vcol against light over
+* the 16 levels of `signoff sim signoff/dartcol.toml cds_g1 --corner tt` (clean-clone CI run of
+* 7150b8b, tx high for two counts; 326 mV with three). The CDS benches' light servo sets each
+* corner's full scale from the sample, so their rows do not rest on this figure.
 
 .subckt ppd pd vss light
 + qfull=4.1f tline=1u cwell=40f vpinned=0.7 vbarrier=0.01 ttransfer=0.5n

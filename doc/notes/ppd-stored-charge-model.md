@@ -68,7 +68,7 @@ the table below.
 | repeatability, `signoff sim signoff/dartcol.toml repeat --corner C` | 13.35 mV | 15.25 mV | 13.12 mV | 11.41 mV |
 | of which dark / low / high | 3.44 / 12.82 / 13.35 | 3.52 / 13.43 / 15.25 | 3.64 / 11.81 / 13.12 | 4.12 / 11.25 / 11.41 |
 | cds_g1 levels, INL, swing, `signoff sim signoff/dartcol.toml cds_g1 --corner C` | 16, 0.051 %, 322.9 mV | 16, 0.033 %, 322.9 mV | 16, 0.021 %, 323.8 mV | 16, 0.047 %, 322.4 mV |
-| cds_g4 levels, INL, swing, `signoff sim signoff/dartcol.toml cds_g4 --corner C` | CDS4_TT | CDS4_SSH | CDS4_SSC | CDS4_FFC |
+| cds_g4 levels, INL, swing, `signoff sim signoff/dartcol.toml cds_g4 --corner C`, tx two counts (clean-clone CI run of 7150b8b) | 16, 0.061 %, 204.2 mV | 16, 0.051 %, 203.9 mV | 16, 0.054 %, 204.7 mV | 16, 0.152 %, 204.3 mV |
 | settle and final-value drift, `signoff sim signoff/dartcol.toml settle --corner C` | 111.92 ns, 0.067 mV | 136.31 ns, 0.073 mV | 127.67 ns, 0.044 mV | not run |
 
 The repeatability bench (`benches/repeat.sp`) runs nine lines at gain 4 and compares equal light

@@ -23,3 +23,14 @@ outputs at tt and 11 failures with the planted fault. In a scratch clone with th
 at ss_hot read 116.27 ns and at ss_cold 108.3 ns, and cds_g4 at ss_hot read 16 levels with INL
 0.0555 % and a 203.86 mV swing, so the charge still moves within the shorter pulse. The figures
 on main are in the README's results table with the run that made them.
+
+## Cost
+
+The shorter pulse ends the transfer earlier in the transfer gate's subthreshold tail, so more
+charge stays on the gate's source junction, and the two rows of our own that this charge sets
+got worse. Lag at tt went from 1.80 % (gain 1) and 1.92 % (gain 4) of full scale with three
+counts (bb48b33) to 3.50 % and 3.26 % with two (`signoff sim signoff/dartcol.toml lag --corner
+tt` on 9ad96d0). In the clean-clone CI run of 7150b8b lag is 3.38 to 3.60 % at the four corners
+(1.69 to 2.09 % before) and repeatability 16.4 to 20.1 mV (11.4 to 15.3 mV before). Both rows
+missed by a factor of ten or more with three counts, and neither is met by the pulse's length,
+so settle, the specification's headline, was given the count. Both stay in `signoff/pending`.
