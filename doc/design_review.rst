@@ -5,7 +5,9 @@ The plan was reviewed before design work started, by reading it against the spec
 working concrete cases by hand from the kit's model bins. A second reading of the plan added three
 cases (R12 to R14), and a review of the first transistor-level column, which reran its settling
 bench with inner nodes saved and took it through the crossings of the specification's ranges, added
-R15 to R22, and the work on the model, the slice and CI time added R23 to R25. The statuses of R1 to R14 give the run of 8c8da1f, from before the pixel, the OTA and
+R15 to R22, and the work on the model, the slice and CI time added R23 to R25. The review of the
+landings that put the OTA, CMFB and capacitor array into every column bench added R26 to R31, and
+the stretch rows and the photodiode model added R32 to R34. The statuses of R1 to R14 give the run of 8c8da1f, from before the pixel, the OTA and
 the core changed; the README's results table gives every row's figure from the latest run. Each finding below is kept with the test or run in this repository that covers
 it, and its status in the first transistor-level cut. "Open" means the case is not yet shown to
 pass, and the row that shows it stands in ``signoff/pending``.
@@ -200,7 +202,7 @@ pass, and the row that shows it stands in ``signoff/pending``.
        that leakage from moving the output (see the note on floating diffusion creep).
      - ``settle`` at the crossing ss_hot_high, run by ``make crossings`` (doc/crossings/).
        In the crossings run on aaf62d6 settle gives a value at all four crossings (92.6 to
-       131.7 ns).
+       131.7 ns), and in that on cd941ba 78.0 to 112.9 ns.
    * - R19
      - Lag after an overexposed line: the first dark line read 1.1 % (gain 1) and 1.6 % (gain 4)
        of full scale at tt.
@@ -209,7 +211,7 @@ pass, and the row that shows it stands in ``signoff/pending``.
        in the note on lag after overexposure. The cause is the bench model's empty photodiode
        node, which the transfer gate's overlap leaves in one of two states between lines, so the
        fix is a new photodiode model.
-     - ``lag`` bench at every corner, row lag (0.1 %). In the clean-clone CI run of fe401bc: 1.563 to 1.861 % of full scale at the four corners. A seventh attempt is recorded. Open, in ``signoff/pending``.
+     - ``lag`` bench at every corner, row lag (0.1 %). In the clean-clone CI run of fe401bc: 1.563 to 1.861 % of full scale at the four corners. A seventh attempt is recorded. The new photodiode model is R34. Open, in ``signoff/pending``.
    * - R20
      - A supply step reached the sample through row select: a 50 mV step gave 23.6 mV at the
        column on a dark line at tt, because the dark column sat at the row-select ceiling.
@@ -277,5 +279,117 @@ pass, and the row that shows it stands in ``signoff/pending``.
        the reset line until the pass device's overlap has pulled on it (see the note on the
        reset-gate undershoot).
      - ``headroom`` at the four crossings of ``sweeps/crossings.toml``: 1.9285 V at worst, at
-       ss, 1.9 V, 85 C. Row gate_oxide at every CI corner: 1.924 V at ff_cold in the clean-clone
-       CI run of fe401bc.
+       ss, 1.9 V, 85 C (1.9281 V in the crossings run on cd941ba). Row gate_oxide at every CI
+       corner: 1.924 V at ff_cold in the clean-clone CI runs of fe401bc and efa4c7f, 26 mV
+       inside the limit.
+   * - R26
+     - The vocm buffer's loop (the loop amplifier holding the replica follower on the divider
+       tap) had no stability figure, though the specification's check asks that each feedback
+       amplifier's stability be shown.
+     - medium
+     - The loop amplifier's output and the battery's centre are two pins of vocmbuf, tied by
+       the parent, and the ``vocm_loop`` bench opens the loop there with Tian's probes and the
+       replica follower's load, at the vocm loads of the reset and amplify phases. The main
+       follower is outside the loop, so its recovery after a plate lands is printed beside the
+       margin.
+     - Row vocm_loop_pm (60 deg, of our own) at every corner: 89.99 to 90.63 deg in the
+       clean-clone CI run of efa4c7f, 89.89 to 91.21 deg at the four crossings (cd941ba).
+       Recovery to 1 mV after a plate from 0.4 or 1.2 V lands: 26.6 to 50.6 ns, the slowest at
+       ss_cold, just over the 50 ns that the vocm buffer's note gives. Met.
+   * - R27
+     - cds_g1, cds_g4 and headroom converged their operating point only through ngspice's
+       transient fallback, which can leave a latch or a floating node in an arbitrary state.
+     - medium
+     - headroom: the tail copies are clamped to the rails, and the light servo's held values
+       start where its init switches put them. cds_g1 and cds_g4 still fell back at ss_cold in
+       the clean-clone CI run of 7150b8b: the servo's sense followed the outputs in the operating
+       point, and gmin and source stepping failed. It now follows them only while take is above
+       0.3 V, below its switch's off level.
+     - The clean-clone CI run of efa4c7f notes no transient fallback in any bench. cds_g1 at
+       ss_cold moved from 0.0171 % INL and 322.87 mV swing (7150b8b) to 0.0208 % and
+       321.83 mV. Met.
+   * - R28
+     - The model was compared with the transistors at gain 4 only.
+     - low
+     - The model bench compares the whole column at gain 1 too (``benches/model/compare_g1.sp``),
+       and agree_mv is the larger of the two.
+     - Row model_agree at every corner, clean-clone CI run of efa4c7f: 0.088 to 0.163 mV at
+       gain 4 and 0.018 to 0.047 mV at gain 1. Met.
+   * - R29
+     - CI took 28.7 of its 30 minutes (clean clone of 55cc90e), nearly all in the long column
+       transients.
+     - medium
+     - The column benches whose figures are levels run at a 1 ns maximum step (note on CI time
+       and the column benches' maximum step); settle, headroom and crosstalk keep 0.2 ns where
+       they read an edge. No measurement or corner was dropped.
+     - The clean-clone CI run of efa4c7f took 16 min 20 s on 8 cores (16 min 45 s for
+       7150b8b). Met.
+   * - R30
+     - The first line after an unpowered start read 12 to 13 % low at tt: the reset driver's
+       boot capacitor had never been charged, and the power-up benches started from an idle
+       state with it charged.
+     - high
+     - The sequencer drops rst for four counts in the start-up wait, so the boot capacitor is
+       charged before the first line. The power-up benches start unpowered, with rst_n held low
+       for 5 us after the supply, the time the specification's start-up row gives the bias. The
+       bias cell shorts the column load's gate filter while rst_n is low (M54), so the load
+       current is settled when the lines start; without it vbcol was 37 mV short of its diode on
+       the third line. The benches' light starts one line time before the first transfer ends,
+       and the photodiode model's transfer-gate source at its resting level at tt (note on the
+       first line after an unpowered start).
+     - powerup_low and powerup_high at every corner, clean-clone CI run of efa4c7f. Row
+       first_line_readout (0.1 %, the first line's sample against the third's, each scaled by
+       floating diffusion's swing): 0.018 to 0.044 %, met; the planted fault that leaves M54
+       open fails it. Rows first_line_cm_low and first_line_cm_high: at most 5.97 mV against
+       10 mV, met. Row first_line_sample: 0.021 % at tt, 1.00 to 1.53 % at the other corners,
+       because the transfer-gate source rests at 0.431 to 0.530 V over the corners and the
+       bench starts it at tt's level. Open, in ``signoff/pending``, with three attempts.
+   * - R31
+     - Equal light did not give equal samples: 32 shuffled lines at gain 4, tt, spread by up to
+       14.8 mV at the output, from the old photodiode model's empty node.
+     - high
+     - The stored-well photodiode model (R34) and the ``repeat`` bench: equal light after dark
+       and after bright lines, dark and at 0.25 and 0.75 of full scale, row repeatability
+       (0.5 mV at the output, of our own).
+     - Clean-clone CI run of efa4c7f: 16.39 to 20.08 mV at the four corners. A lit line after
+       a bright one reads high, because the bright line's photocurrent, still flowing when tx
+       closes, leaves the transfer gate's source low. Open, in ``signoff/pending``.
+   * - R32
+     - settle_stretch: 133.85 ns at ss_hot against 120 ns. Fitted as two time constants, the
+       column had about 15 ns and the gain-4 loop about 14.6 ns.
+     - medium
+     - The bias lines are mirrored at 1:7.5 to 1:15 from diodes built of their users' own
+       single-finger instances, which freed the current for the OTA (a fifth more) and the
+       column load (45 uA, 60 um); tx is high for two counts instead of three, since the
+       photodiode model's transfer time is derived from diffusion (about 0.5 ns). The settle
+       bench prints the loop's time constant beside the column's own settling time.
+     - settle at every corner, clean-clone CI run of efa4c7f: 80.15 to 116.07 ns (116.07 at
+       ss_hot, 3.9 ns to spare), loop time constant 7.4 to 11.9 ns. At the four crossings
+       (``make crossings`` on cd941ba): 78.0 to 112.9 ns. Met. The cost is visible elsewhere:
+       power 491.6 uW at tt against 500 uW, and lag and repeatability about doubled by the
+       shorter pulse (note on the transfer pulse of two counts).
+   * - R33
+     - read_noise_stretch: 267.8 uV at tt against 200 uV. The largest term is the OTA's noise
+       frozen on each summing node when shr opens, which falls only with the OTA's noise factor
+       or a larger Cu.
+     - medium
+     - Not met. Three recorded attempts and a fourth (note on the read-noise stretch row): a
+       folding branch 25 % lower, and Cu at 1.44, 1.96 and 2.25 times its area. 200 uV needs
+       Cu at about 2.25 times, which adds some 33 ns to settling at ss_hot, and settle, the
+       headline, comes first.
+     - noise at tt, clean-clone CI run of efa4c7f: 271.6 uV (reset term 208.9 uV), printed as a
+       missed stretch row with its best figure. Missed.
+   * - R34
+     - The photodiode bench model's empty node (0.1 fF beside 0.2 fF of transfer-gate overlap)
+       was swung by tx's edges, so its state between lines depended on the line before: lag
+       1.56 to 1.86 % and the spread of R31.
+     - high
+     - A new model (``benches/lib/ppd.spice``): the well is a stored charge behind a one-way
+       barrier whose current falls to zero with the charge, so a transfer empties it; the
+       barrier feeds the transfer gate's source junction as drawn in pixel4t, with no
+       capacitance added; the transfer time comes from diffusion across the diode.
+     - lag at every corner, clean-clone CI run of efa4c7f: 3.38 to 3.60 % against 0.1 % (1.69
+       to 2.09 % with tx high for three counts). The charge left is on the transfer gate's n+
+       source, which ends each transfer in the gate's subthreshold tail; about 0.1 % would need
+       that node near 0.05 fF. Ten attempts are recorded (note on lag after an overexposed
+       line). Open, in ``signoff/pending``.

@@ -1058,8 +1058,8 @@ of the diode at the third line after an unpowered
 start (rst_n 5 us after the supply) and the load
 current grew from line to line. M52 and M53 are
 a minimum inverter from rst_n. M54 is minimum
-size: opening it puts a few fC at most on C7
-(about 4 mV on vbcol at the first line, with the
-column's own pumping through colload, against
-37 mV without it), then M51 holds vbcol as before.
-Off, it leaks less than M51's 9 MOhm.} 2400 1120 0 0 0.2 0.2 {}
+size, so its charge on opening is small against
+C7. From the first line on vbcol sits about 4 mV
+above the diode (the opening and the column's own
+swing through colload), against 37 mV below it
+without the switch, and M51 holds it as before.} 2400 1120 0 0 0.2 0.2 {}

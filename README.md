@@ -29,13 +29,13 @@ carries neither the pixel's reset level nor the OTA's offset. The target is 0.1 
 | pixel4t | xschem | 4T pixel for a 4.9 um pitch: TX nfet_01v8 0.8/0.5, RST, SF and RS nfet_01v8_lvt (0.42/0.15, 1.5/0.15, 1.5/0.15), FD capacitor |
 | rstdrv | xschem | bootstrapped reset driver |
 | rsdrv | xschem | bootstrapped row-select driver, row line about 0.43 V above VDD |
-| colload | xschem | nfet_01v8 sink, 48/2, 30 uA |
+| colload | xschem | nfet_01v8 sink, 60/2 in 4 um fingers, 45 uA |
 | ota | xschem, drawn | folded cascode with a pfet_01v8_lvt input pair, n-well on the tail (`layout/ota.tcl`) |
 | cmfb | xschem, drawn | switched-capacitor CMFB, Cc and Cs 103 fF each (`layout/cmfb.tcl`) |
 | caparray | xschem, drawn | 16 units of cap_mim_m3_1, 10 x 10 um, common centroid in a dummy ring (`layout/caparray.tcl`) |
 | scswitch | xschem | lvt transmission gate |
 | phasedrv | xschem | two inverters giving each phase and its complement |
-| bias | xschem | beta multiplier on res_high_po with start-up, bias diodes and line filters, vocm divider |
+| bias | xschem | beta multiplier on res_high_po with start-up, bias diodes and line filters, vocm divider, and a switch that shorts the column load's gate filter while rst_n is low |
 | vocmbuf | xschem | vocm loop amplifier and class-AB follower |
 | colamp | SPICE (`spice/colamp.spice`) | OTA, CMFB, capacitor array, switches and drivers |
 | dartcol | SPICE (`spice/dartcol.spice`) | bias, vocm buffer, pixel with its drivers, load and column amplifier |
@@ -58,66 +58,78 @@ in `doc/sequencer.md` and `doc/sequencer-flow.md`, and the slice in `doc/slice4.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit fe401bc on
-2026-12-25, which took 24 minutes on 8 cores and runs `signoff run` on every configuration in
+Every figure below comes from one run: `.ci/run` on a clean clone of commit efa4c7f on
+2026-12-26, which took 16 min 20 s on 8 cores and runs `signoff run` on every configuration in
 `signoff/`. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.7 V, 85 C), ss_cold (ss, 1.7 V,
 -20 C) and ff_cold (ff, 1.9 V, -20 C). "Extracted core" means the column with the drawn OTA, CMFB
 and capacitor array simulated from their extracted netlists (capacitance only) and the other
-blocks from their schematics with estimated wire loads. The datasheet (`doc/datasheet.md`) gives
+blocks from their schematics with estimated wire loads. The margin is the worst corner's distance
+to the limit, and in brackets as a share of the limit; a row with less than about 5 % to spare is
+marked "just met", because a small change can lose it. The datasheet (`doc/datasheet.md`) gives
 the same figures with the command behind each, and the curves.
 
-| Row | Limit | Figure, worst corner (range) | From | Status |
-|---|---|---|---|---|
-| function_g1_typ, function_g4_typ | at least 16 levels | 16 at tt | extracted core | met |
-| function_g1, function_g4 | at least 16 levels | 16 at every corner | extracted core | met |
-| settle | at most 200 ns | 133.85 ns at ss_hot (94.87 to 133.85) | extracted core | met |
-| settle_stretch | at most 120 ns | 133.85 ns at ss_hot | extracted core | stretch, missed at ss_hot and ss_cold |
-| ota_gain | at least 60 dB | 62.27 dB at ss_hot (62.27 to 63.20) | extracted core | met |
-| loop_pm_g1 | at least 60 deg | 78.58 deg at ss_cold (78.58 to 82.79) | extracted core | met |
-| loop_pm_g4 | at least 60 deg | 86.91 deg at ss_cold (86.91 to 87.77) | extracted core | met |
-| loop_pm_reset | at least 60 deg | 78.12 deg at ss_cold (78.12 to 80.21) | extracted core | met |
-| cmfb_pm | at least 45 deg | 88.52 deg at ss_hot (88.52 to 92.80) | extracted core | met |
-| offset_g1 | sigma at most 1 mV | 0.182 mV, 30 samples at tt (mean -0.353 mV) | extracted core | met |
-| offset_g4 | sigma at most 1 mV | 0.118 mV, 30 samples at tt (mean -0.353 mV) | extracted core | met |
-| read_noise | at most 300 uV | 267.76 uV at tt, an estimate from .noise and sampled kT/C | extracted core | met |
-| read_noise_stretch | at most 200 uV | 267.76 uV at tt | extracted core | stretch, missed |
-| inl_g1 | at most 0.5 % | 0.052 % at ff_cold (0.019 to 0.052) | extracted core | met |
-| inl_g4 | at most 0.5 % | 0.117 % at ff_cold (0.046 to 0.117) | extracted core | met |
-| power | at most 500 uW | 460.8 uW at tt | extracted core | met |
-| startup | at most 5 us | 1.305 us at ss_cold | schematic (bias) | met |
-| model_agree | at most 2 mV | 0.180 mV at tt (0.085 to 0.180) | model against extracted core | met |
-| seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | RTL | met |
-| seq_route | 0 | 0 violations | routed sequencer | met |
-| seq_setup_slow, seq_hold_slow | at least 0 ns | 3.468 and 0.403 ns | routed sequencer | met |
-| seq_setup_fast, seq_hold_fast | at least 0 ns | 5.834 and 0.244 ns | routed sequencer | met |
-| switch_ron (own) | at most 4 kOhm | 2.834 kOhm at ss_cold | schematic | met |
-| first_line_cm_low (own) | at most 10 mV | 1.767 mV at tt | extracted core | met |
-| first_line_cm_high (own) | at most 10 mV | 5.779 mV at ss_hot | extracted core | met |
-| colload_headroom (own) | at least 0.1 V | 0.359 V at ss_hot | extracted core | met |
-| tail_headroom (own) | at least 0.1 V | 0.326 V at ss_cold | extracted core | met |
-| gate_oxide (own) | at most 1.95 V | 1.924 V at ff_cold | extracted core | met |
-| supply_step (own) | at most 0.2 V/V | 0.130 V/V at ff_cold | extracted core | met |
-| function_g4_ff_hot_low, inl_g4_ff_hot_low (own) | 16 levels, 0.5 % | 16 levels, 0.129 % at ff, 1.7 V, 85 C | extracted core | met |
-| model_gain_g1, model_gain_g4 (own) | within 2 % of 1 and 4 | 1.0108 at ff_cold, 3.9677 at ss_cold | model fit on the extracted amplifier | met |
-| crosstalk (own) | at most 200 uV | 20.5 uV at ss_hot | slice, extracted core | met |
-| startup_slice (own) | at most 5 us | 4.499 us at ss_cold | schematic (bias), four columns' loads | met |
-| lag (own) | at most 0.1 % | 1.861 % at ss_hot (1.563 to 1.861) | extracted core | missed, in `signoff/pending` |
-| ota_block_gain (own, `signoff/ota.toml`) | at least 60 dB | 62.03 dB at ff_cold | layout | met |
-| cmfb_sense_gain (own, `signoff/cmfb.toml`) | at least 0.845 | 0.898 at ff_cold | layout | met |
-| array_gain_error (own, `signoff/caparray.toml`) | at most 0.3 % | 0.193 % at ff_cold | layout | met |
-| DRC and LVS of ota, cmfb, caparray | clean, match | clean, match | layout | met |
+| Row | Limit | Figure, worst corner (range) | Margin | From | Status |
+|---|---|---|---|---|---|
+| function_g1_typ, function_g4_typ | at least 16 levels | 16 at tt | all 16 levels read | extracted core | met |
+| function_g1, function_g4 | at least 16 levels | 16 at every corner | all 16 levels read | extracted core | met |
+| settle | at most 200 ns | 116.07 ns at ss_hot (80.16 to 116.07) | 83.9 ns (42 %) | extracted core | met |
+| settle_stretch | at most 120 ns | 116.07 ns at ss_hot (80.16 to 116.07) | 3.9 ns (3.3 %) | extracted core | stretch, met, just met |
+| ota_gain | at least 60 dB | 62.44 dB at ss_hot (62.44 to 63.50) | 2.44 dB (4.1 %) | extracted core | met, just met |
+| loop_pm_g1 | at least 60 deg | 78.66 deg at ss_cold (78.66 to 83.47) | 18.7 deg (31 %) | extracted core | met |
+| loop_pm_g4 | at least 60 deg | 87.66 deg at ss_cold (87.66 to 88.80) | 27.7 deg (46 %) | extracted core | met |
+| loop_pm_reset | at least 60 deg | 78.13 deg at ss_cold (78.13 to 80.83) | 18.1 deg (30 %) | extracted core | met |
+| cmfb_pm | at least 45 deg | 89.92 deg at ss_hot (89.92 to 94.96) | 44.9 deg (100 %) | extracted core | met |
+| offset_g1 | sigma at most 1 mV | 0.173 mV, 30 samples at tt (mean -0.410 mV) | 0.83 mV (83 %) | extracted core | met |
+| offset_g4 | sigma at most 1 mV | 0.112 mV, 30 samples at tt (mean -0.406 mV) | 0.89 mV (89 %) | extracted core | met |
+| read_noise | at most 300 uV | 271.62 uV at tt, an estimate from .noise and sampled kT/C | 28.4 uV (9.5 %) | extracted core | met |
+| read_noise_stretch | at most 200 uV | 271.62 uV at tt | -71.6 uV | extracted core | stretch, missed (analysis and attempts in `doc/notes/read-noise-stretch.md`) |
+| inl_g1 | at most 0.5 % | 0.049 % at ff_cold (0.021 to 0.049) | 0.45 % (90 %) | extracted core | met |
+| inl_g4 | at most 0.5 % | 0.140 % at ff_cold (0.049 to 0.140) | 0.36 % (72 %) | extracted core | met |
+| power | at most 500 uW | 491.6 uW at tt | 8.4 uW (1.7 %) | extracted core | met, just met |
+| startup | at most 5 us | 0.846 us at ss_cold (0 to 0.846) | 4.15 us (83 %) | schematic (bias) | met |
+| model_agree | at most 2 mV | 0.163 mV at tt (0.088 to 0.163), larger of gains 1 and 4 | 1.84 mV (92 %) | model against extracted core | met |
+| seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | | RTL | met |
+| seq_route | 0 | 0 violations | | routed sequencer | met |
+| seq_setup_slow, seq_hold_slow | at least 0 ns | 3.847 and 0.373 ns | 0.373 ns of hold | routed sequencer | met |
+| seq_setup_fast, seq_hold_fast | at least 0 ns | 6.062 and 0.255 ns | 0.255 ns of hold | routed sequencer | met |
+| switch_ron (own) | at most 4 kOhm | 2.834 kOhm at ss_cold | 1.17 kOhm (29 %) | schematic | met |
+| first_line_cm_low (own) | at most 10 mV | 5.473 mV at ss_cold (1.333 to 5.473) | 4.53 mV (45 %) | extracted core | met |
+| first_line_cm_high (own) | at most 10 mV | 5.974 mV at ss_cold (3.187 to 5.974) | 4.03 mV (40 %) | extracted core | met |
+| first_line_sample (own) | at most 0.1 % | 1.526 % at ss_hot (0.021 at tt to 1.526) | -1.43 % | extracted core | missed at ss_hot, ss_cold and ff_cold, in `signoff/pending` |
+| first_line_readout (own) | at most 0.1 % | 0.044 % at ff_cold (0.018 to 0.044) | 0.056 % (56 %) | extracted core | met |
+| colload_headroom (own) | at least 0.1 V | 0.302 V at ss_hot (0.302 to 0.635) | 0.20 V | extracted core | met |
+| tail_headroom (own) | at least 0.1 V | 0.303 V at ss_cold (0.303 to 0.594) | 0.20 V | extracted core | met |
+| gate_oxide (own) | at most 1.95 V | 1.924 V at ff_cold (1.728 to 1.924) | 26 mV (1.3 %) | extracted core | met, just met |
+| supply_step (own) | at most 0.2 V/V | 0.134 V/V at ff_cold (0.104 to 0.134) | 0.066 V/V (33 %) | extracted core | met |
+| function_g4_ff_hot_low, inl_g4_ff_hot_low (own) | 16 levels, 0.5 % | 16 levels, 0.150 % at ff, 1.7 V, 85 C | 0.35 % (70 %) | extracted core | met |
+| model_gain_g1 (own) | 0.98 to 1.02 | 1.0109 at ff_cold (0.9969 to 1.0109) | 0.009 (0.9 %) | model fit on the extracted amplifier | met, just met |
+| model_gain_g4 (own) | 3.92 to 4.08 | 3.9685 at ss_cold (3.9685 to 4.0270) | 0.049 (1.2 %) | model fit on the extracted amplifier | met, just met |
+| vocm_loop_pm (own) | at least 60 deg | 89.99 deg at ff_cold (89.99 to 90.63) | 30.0 deg (50 %) | schematic (vocm buffer) | met |
+| crosstalk (own) | at most 200 uV | 14.05 uV at ss_hot | 186 uV (93 %) | slice, extracted core | met |
+| startup_slice (own) | at most 5 us | 3.333 us at ss_cold (0.847 to 3.333) | 1.67 us (33 %) | schematic (bias), four columns' loads | met |
+| lag (own) | at most 0.1 % | 3.603 % at ss_hot (3.383 to 3.603) | -3.50 % | extracted core | missed, in `signoff/pending` |
+| repeatability (own) | at most 0.5 mV | 20.08 mV at ss_hot (16.39 to 20.08) | -19.6 mV | extracted core | missed, in `signoff/pending` |
+| ota_block_gain (own, `signoff/ota.toml`) | at least 60 dB | 62.03 dB at ff_cold (62.03 to 64.97) | 2.03 dB (3.4 %) | layout | met, just met |
+| cmfb_sense_gain (own, `signoff/cmfb.toml`) | at least 0.845 | 0.898 at ff_cold (0.898 to 0.934) | 0.053 (6.2 %) | layout | met |
+| array_gain_error (own, `signoff/caparray.toml`) | at most 0.3 % | 0.193 % at ff_cold (0.150 to 0.193) | 0.107 % (36 %) | layout | met |
+| DRC and LVS of ota, cmfb, caparray | clean, match | clean, match | | layout | met |
 
-All four planted faults were caught in the same run: the start-up device tied off fails startup,
+The model_gain rows hold the fitted gain within 2 % of its capacitor ratio, and the fits at
+ff_cold (gain 1, 1.1 % high) and ss_cold (gain 4, 0.8 % low) use about half of that. The power row has 8.4 uW left at tt after the OTA and the column load took the current
+that the bias lines gave back for settle_stretch (note on the settle stretch row).
+
+All five planted faults were caught in the same run: the start-up device tied off fails startup,
 a pixel-side array unit wired to the reference side fails LVS, a transfer pulse one count long
-fails seq_bench (11 failures), and the reference side's gain units left out at gain 1 fail
-model_gain_g1 (1.42 to 1.44). The three drawn cells' configurations end SIGNOFF PASS. The
-column's ends SIGNOFF OPEN, which is not a sign-off: what failed (the lag row) is in
-`signoff/pending`.
+fails seq_bench (11 failures), the reference side's gain units left out at gain 1 fail
+model_gain_g1 (1.418 to 1.434), and the bias cell's fast-start switch left open fails
+first_line_readout (0.311 to 0.357 %). The three drawn cells' configurations end SIGNOFF PASS. The
+column's ends SIGNOFF OPEN, which is not a sign-off: what failed (lag, repeatability and
+first_line_sample) is in `signoff/pending`, with the figures, causes and attempts.
 
-The model's long records (`make model-records`, `doc/model/records.md`) and the crossings of the
-specification's ranges that CI does not run (`make crossings`, `doc/crossings/`, from an earlier
-commit, aaf62d6; the gate-oxide crossing was rerun after the reset driver's fix, see
-`doc/notes/reset-gate-undershoot.md`) are kept apart from this run.
+The model's long records (`make model-records`, `doc/model/records.md`, from an earlier commit,
+dd704df) and the crossings of the specification's ranges that CI does not run (`make crossings`,
+`doc/crossings/`, from commit cd941ba: settle 77.97 to 112.94 ns, so settle_stretch holds at all
+four crossings, and gate_oxide 1.9281 V at ss, 1.9 V, 85 C) are kept apart from this run.
 
 ## Running it
 
@@ -141,7 +153,7 @@ make test
 ```
 
 `.ci/run` installs what these need and then runs `make test`. The run of `.ci/run` behind the
-table above took 24 minutes on 8 cores, nearly all of it in `signoff run signoff/dartcol.toml`. While working, run one
+table above took 16 min 20 s on 8 cores, nearly all of it in `signoff run signoff/dartcol.toml`. While working, run one
 bench at one corner, for example
 `signoff sim signoff/dartcol.toml settle --corner tt`.
 

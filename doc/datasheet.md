@@ -25,6 +25,7 @@ carries the records that are too long for the transistors.
 | rs, rst, tx, shr, cfr, gsel, shs, cm1, cm2 | input | rail to rail | phases from the sequencer |
 | outp, outn | output | vocm ± 0.42 V, vocm = 0.456 VDD | differential output into the ADC sampling capacitors (0.5 pF each) |
 | col | inout | | column line, where the array and its wire hang |
+| rst_n | input | rail to rail | the sequencer's reset, active low; while it is low the bias cell shorts the column load's gate filter, so the load current is settled when the first line starts. Hold it low for at least 5 us after the supply is up |
 
 The sequencer (`rtl/sequencer.sv`) has the inputs clk (100 MHz), rst_n, row_start (one clock
 wide) and gain4 (sampled with the row start), and drives the nine phases as one registered
@@ -47,7 +48,9 @@ count given.
 | tx | 43 | 45 | charge transfer (two counts; the photodiode empties in about 0.5 ns) |
 
 While no line runs, rs, rst, shr and cfr stay high and cm1 and cm2 keep alternating. After rst_n
-the sequencer accepts no row start for 1.6 us, while the CMFB settles.
+the sequencer accepts no row start for 1.6 us, while the CMFB settles. In the second refresh of
+that wait rst is low for four counts, with rs high, so the reset driver's boot capacitor is
+charged before the first line.
 
 ## Operating conditions
 
@@ -58,6 +61,7 @@ the sequencer accepts no row start for 1.6 us, while the CMFB settles.
 | Clock | 100 MHz, one line of 100 counts in 1 us |
 | Load | 0.5 pF on each output (the ADC's sampling capacitors) |
 | Column | 2.5 mm of met2 with 511 unselected rows, about 2.3 pF |
+| Start-up | rst_n low until at least 5 us after the supply reaches its level, the time the specification's start-up row gives the bias |
 
 Every figure below is taken at four corners with the passives moved with the transistors: tt at
 1.8 V and 27 C, ss at 1.7 V and 85 C (ss_hot), ss at 1.7 V and -20 C (ss_cold), and ff at 1.9 V
@@ -65,70 +69,107 @@ and -20 C (ff_cold). Where the specification names one corner, the figure is giv
 
 ## Performance
 
-All figures come from one run: `.ci/run` on a clean clone of commit fe401bc, which runs `signoff
+All figures come from one run: `.ci/run` on a clean clone of commit efa4c7f, which runs `signoff
 run` on every configuration in `signoff/`. The column's rows are in `signoff/dartcol.toml`, and
 `signoff sim signoff/dartcol.toml BENCH --corner C` repeats any one of them. "Extracted core"
 means the column with the drawn OTA, CMFB and capacitor array simulated from their extracted
 netlists (capacitance only) and every other block from its schematic with estimated wire loads.
 "Model" means the real-number model, "RTL" the sequencer in Icarus, and "layout" a drawn cell
-alone. The worst corner is given first and the range over the corners follows.
+alone. The worst corner is given first and the range over the corners follows; the margin is the
+worst corner's distance to the limit.
 
-| Row | Limit | Figure, worst corner first | From | Command (bench) |
-|---|---|---|---|---|
-| function_g1_typ, function_g4_typ | at least 16 levels | 16 of 16 at tt, both gains | extracted core | cds_g1, cds_g4 |
-| function_g1, function_g4 | at least 16 levels | 16 of 16 at every corner, both gains | extracted core | cds_g1, cds_g4 |
-| settle | at most 200 ns | 133.85 ns at ss_hot (94.87 to 133.85) | extracted core | settle |
-| settle_stretch | at most 120 ns, stretch | missed at ss_hot (133.85) and ss_cold (127.04), met at tt (110.83) and ff_cold (94.87) | extracted core | settle |
-| ota_gain | at least 60 dB | 62.27 dB at ss_hot (62.27 to 63.20) | extracted core | ota_ac |
-| loop_pm_g1 | at least 60 deg | 78.58 deg at ss_cold (78.58 to 82.79) | extracted core | loop_ac |
-| loop_pm_g4 | at least 60 deg | 86.91 deg at ss_cold (86.91 to 87.77) | extracted core | loop_ac |
-| loop_pm_reset | at least 60 deg | 78.12 deg at ss_cold (78.12 to 80.21) | extracted core | loop_ac |
-| cmfb_pm | at least 45 deg | 88.52 deg at ss_hot (88.52 to 92.80), lowest of eight switch states | extracted core | cmfb_ac |
-| offset_g1 | sigma at most 1 mV | 0.182 mV over 30 seeded samples at tt (mean -0.353 mV) | extracted core | offset |
-| offset_g4 | sigma at most 1 mV | 0.118 mV over 30 seeded samples at tt (mean -0.353 mV) | extracted core | offset |
-| read_noise | at most 300 uV | 267.76 uV at tt, an estimate from .noise and sampled kT/C | extracted core | noise |
-| read_noise_stretch | at most 200 uV, stretch | missed, 267.76 uV at tt | extracted core | noise |
-| inl_g1 | at most 0.5 % | 0.052 % at ff_cold (0.019 to 0.052) | extracted core | cds_g1 |
-| inl_g4 | at most 0.5 % | 0.117 % at ff_cold (0.046 to 0.117) | extracted core | cds_g4 |
-| power | at most 500 uW | 460.8 uW at tt | extracted core | power |
-| startup | at most 5 us | 1.305 us at ss_cold (0 to 1.305) | schematic (bias) | startup |
-| model_agree | at most 2 mV | 0.180 mV at tt (0.085 to 0.180) | model against extracted core | model |
-| seq_bench | 0 failures | 0 | RTL | seq_tb |
-| seq_reset | 0 unknown outputs | 0 | RTL | seq_tb |
-| seq_route | 0 violations | 0 | routed sequencer | seq_flow |
-| seq_setup_slow, seq_hold_slow | at least 0 ns | 3.468 ns and 0.403 ns | routed sequencer, ss 100 C 1.60 V | seq_flow |
-| seq_setup_fast, seq_hold_fast | at least 0 ns | 5.834 ns and 0.244 ns | routed sequencer, ff -40 C 1.95 V | seq_flow |
+| Row | Limit | Figure, worst corner first | Margin | From | Command (bench) |
+|---|---|---|---|---|---|
+| function_g1_typ, function_g4_typ | at least 16 levels | 16 of 16 at tt, both gains | all levels | extracted core | cds_g1, cds_g4 |
+| function_g1, function_g4 | at least 16 levels | 16 of 16 at every corner, both gains | all levels | extracted core | cds_g1, cds_g4 |
+| settle | at most 200 ns | 116.07 ns at ss_hot (80.16 to 116.07) | 83.9 ns | extracted core | settle |
+| settle_stretch | at most 120 ns, stretch | 116.07 ns at ss_hot (80.16 to 116.07), met | 3.9 ns | extracted core | settle |
+| ota_gain | at least 60 dB | 62.44 dB at ss_hot (62.44 to 63.50) | 2.44 dB | extracted core | ota_ac |
+| loop_pm_g1 | at least 60 deg | 78.66 deg at ss_cold (78.66 to 83.47) | 18.7 deg | extracted core | loop_ac |
+| loop_pm_g4 | at least 60 deg | 87.66 deg at ss_cold (87.66 to 88.80) | 27.7 deg | extracted core | loop_ac |
+| loop_pm_reset | at least 60 deg | 78.13 deg at ss_cold (78.13 to 80.83) | 18.1 deg | extracted core | loop_ac |
+| cmfb_pm | at least 45 deg | 89.92 deg at ss_hot (89.92 to 94.96), lowest of eight switch states | 44.9 deg | extracted core | cmfb_ac |
+| offset_g1 | sigma at most 1 mV | 0.173 mV over 30 seeded samples at tt (mean -0.410 mV) | 0.83 mV | extracted core | offset |
+| offset_g4 | sigma at most 1 mV | 0.112 mV over 30 seeded samples at tt (mean -0.406 mV) | 0.89 mV | extracted core | offset |
+| read_noise | at most 300 uV | 271.62 uV at tt, an estimate from .noise and sampled kT/C | 28.4 uV | extracted core | noise |
+| read_noise_stretch | at most 200 uV, stretch | missed, 271.62 uV at tt | -71.6 uV | extracted core | noise |
+| inl_g1 | at most 0.5 % | 0.049 % at ff_cold (0.021 to 0.049) | 0.45 % | extracted core | cds_g1 |
+| inl_g4 | at most 0.5 % | 0.140 % at ff_cold (0.049 to 0.140) | 0.36 % | extracted core | cds_g4 |
+| power | at most 500 uW | 491.6 uW at tt | 8.4 uW | extracted core | power |
+| startup | at most 5 us | 0.846 us at ss_cold (0 to 0.846) | 4.15 us | schematic (bias) | startup |
+| model_agree | at most 2 mV | 0.163 mV at tt (0.088 to 0.163), larger of gains 1 and 4 | 1.84 mV | model against extracted core | model |
+| seq_bench | 0 failures | 0 | | RTL | seq_tb |
+| seq_reset | 0 unknown outputs | 0 | | RTL | seq_tb |
+| seq_route | 0 violations | 0 | | routed sequencer | seq_flow |
+| seq_setup_slow, seq_hold_slow | at least 0 ns | 3.847 ns and 0.373 ns | 0.373 ns | routed sequencer, ss 100 C 1.60 V | seq_flow |
+| seq_setup_fast, seq_hold_fast | at least 0 ns | 6.062 ns and 0.255 ns | 0.255 ns | routed sequencer, ff -40 C 1.95 V | seq_flow |
 
 Rows of our own:
 
-| Row | Limit | Figure, worst corner first | From | Command (bench) |
-|---|---|---|---|---|
-| switch_ron | at most 4 kOhm | 2.834 kOhm at ss_cold (0.968 to 2.834) | schematic | switches |
-| first_line_cm_low | at most 10 mV | 1.767 mV at tt (0.201 to 1.767) | extracted core | powerup_low |
-| first_line_cm_high | at most 10 mV | 5.779 mV at ss_hot (3.415 to 5.779) | extracted core | powerup_high |
-| colload_headroom | at least 0.1 V | 0.359 V at ss_hot (0.359 to 0.679) | extracted core | headroom |
-| tail_headroom | at least 0.1 V | 0.326 V at ss_cold (0.326 to 0.620) | extracted core | headroom |
-| gate_oxide | at most 1.95 V | 1.924 V at ff_cold (1.732 to 1.924) | extracted core | headroom |
-| supply_step | at most 0.2 V/V | 0.130 V/V at ff_cold (0.098 to 0.130) | extracted core | supply |
-| function_g4_ff_hot_low | at least 16 levels | 16 at ff, 1.7 V, 85 C | extracted core | cds_g4 |
-| inl_g4_ff_hot_low | at most 0.5 % | 0.129 % at ff, 1.7 V, 85 C | extracted core | cds_g4 |
-| lag | at most 0.1 % | missed, 1.861 % at ss_hot (1.563 to 1.861) | extracted core | lag |
-| model_gain_g1 | 0.98 to 1.02 | 1.0108 at ff_cold (0.9969 to 1.0108) | model fit on the extracted amplifier | model_fit |
-| model_gain_g4 | 3.92 to 4.08 | 3.9677 at ss_cold (3.9677 to 4.0273) | model fit on the extracted amplifier | model_fit |
-| crosstalk | at most 200 uV | 20.5 uV at ss_hot | slice, extracted core | crosstalk |
-| startup_slice | at most 5 us | 4.499 us at ss_cold (0.627 to 4.499) | schematic (bias) with four columns' loads | startup_slice |
-| ota_block_gain (`signoff/ota.toml`) | at least 60 dB | 62.03 dB at ff_cold (62.03 to 64.97), OTA alone | layout | ota_block (`signoff sim signoff/ota.toml ota_block`) |
-| cmfb_sense_gain (`signoff/cmfb.toml`) | at least 0.845 | 0.898 at ff_cold (0.898 to 0.934), CMFB alone | layout | sense (`signoff sim signoff/cmfb.toml sense`) |
-| array_gain_error (`signoff/caparray.toml`) | at most 0.3 % | 0.193 % at ff_cold (0.150 to 0.193), array alone | layout | ratio (`signoff sim signoff/caparray.toml ratio`) |
+| Row | Limit | Figure, worst corner first | Margin | From | Command (bench) |
+|---|---|---|---|---|---|
+| switch_ron | at most 4 kOhm | 2.834 kOhm at ss_cold (0.968 to 2.834) | 1.17 kOhm | schematic | switches |
+| first_line_cm_low | at most 10 mV | 5.473 mV at ss_cold (1.333 to 5.473) | 4.53 mV | extracted core | powerup_low |
+| first_line_cm_high | at most 10 mV | 5.974 mV at ss_cold (3.187 to 5.974) | 4.03 mV | extracted core | powerup_high |
+| first_line_sample | at most 0.1 % | missed, 1.526 % at ss_hot (0.021 % at tt, 1.003 % at ss_cold, 1.398 % at ff_cold) | -1.43 % | extracted core | powerup_low |
+| first_line_readout | at most 0.1 % | 0.044 % at ff_cold (0.018 to 0.044) | 0.056 % | extracted core | powerup_low |
+| colload_headroom | at least 0.1 V | 0.302 V at ss_hot (0.302 to 0.635) | 0.20 V | extracted core | headroom |
+| tail_headroom | at least 0.1 V | 0.303 V at ss_cold (0.303 to 0.594) | 0.20 V | extracted core | headroom |
+| gate_oxide | at most 1.95 V | 1.924 V at ff_cold (1.728 to 1.924) | 26 mV | extracted core | headroom |
+| supply_step | at most 0.2 V/V | 0.134 V/V at ff_cold (0.104 to 0.134) | 0.066 V/V | extracted core | supply |
+| function_g4_ff_hot_low | at least 16 levels | 16 at ff, 1.7 V, 85 C | all levels | extracted core | cds_g4 |
+| inl_g4_ff_hot_low | at most 0.5 % | 0.150 % at ff, 1.7 V, 85 C | 0.35 % | extracted core | cds_g4 |
+| lag | at most 0.1 % | missed, 3.603 % at ss_hot (3.383 to 3.603) | -3.50 % | extracted core | lag |
+| repeatability | at most 0.5 mV | missed, 20.08 mV at ss_hot (16.39 to 20.08) | -19.6 mV | extracted core | repeat |
+| model_gain_g1 | 0.98 to 1.02 | 1.0109 at ff_cold (0.9969 to 1.0109) | 0.009 | model fit on the extracted amplifier | model_fit |
+| model_gain_g4 | 3.92 to 4.08 | 3.9685 at ss_cold (3.9685 to 4.0270) | 0.049 | model fit on the extracted amplifier | model_fit |
+| vocm_loop_pm | at least 60 deg | 89.99 deg at ff_cold (89.99 to 90.63), lower of the reset and amplify loads | 30.0 deg | schematic (bias, vocm buffer) | vocm_loop |
+| crosstalk | at most 200 uV | 14.05 uV at ss_hot | 186 uV | slice, extracted core | crosstalk |
+| startup_slice | at most 5 us | 3.333 us at ss_cold (0.847 to 3.333) | 1.67 us | schematic (bias) with four columns' loads | startup_slice |
+| ota_block_gain (`signoff/ota.toml`) | at least 60 dB | 62.03 dB at ff_cold (62.03 to 64.97), OTA alone | 2.03 dB | layout | ota_block (`signoff sim signoff/ota.toml ota_block`) |
+| cmfb_sense_gain (`signoff/cmfb.toml`) | at least 0.845 | 0.898 at ff_cold (0.898 to 0.934), CMFB alone | 0.053 | layout | sense (`signoff sim signoff/cmfb.toml sense`) |
+| array_gain_error (`signoff/caparray.toml`) | at most 0.3 % | 0.193 % at ff_cold (0.150 to 0.193), array alone | 0.107 % | layout | ratio (`signoff sim signoff/caparray.toml ratio`) |
 
-The settle bench also prints the column's own settling time, 86.7, 104.1, 97.9 and 75.6 ns at tt,
-ss_hot, ss_cold and ff_cold, and the power bench splits the 460.8 uW at tt into 126.8 uW in the
-bias and vocm buffer, 54.7 uW in the column load, 4.3 uW in the drivers and 274.9 uW in the OTA
-and CMFB. The offset rows judge the sigma; the mean of the samples is given beside it because no
-row holds it (see the review row on the offset mean). The planted faults are all caught in the
-same run: the start-up device tied off fails startup, a pixel-side array unit wired to the
-reference side fails LVS, the transfer pulse one count long fails seq_bench (11 failures), and the
-reference side's gain units left out at gain 1 fail model_gain_g1 (1.42 to 1.44 at every corner).
+Rows with little to spare: settle_stretch (3.9 ns at ss_hot), power (8.4 uW at tt), gate_oxide
+(26 mV at ff_cold), ota_gain and ota_block_gain (about 2 dB), and the model_gain rows (the fits
+use about half of their 2 %).
+
+The settle bench prints, beside each settling time, the column's own settling time (the column
+line within 0.1 % of its own step, from the tx edge), the gain-4 loop's time constant, fitted as
+one pole that follows the column, and the share of the column's remaining error that floating
+diffusion carries 5 ns after tx closes:
+
+| Corner | settle (ns) | column's own settling (ns) | loop time constant (ns) | FD follow ratio |
+|---|---|---|---|---|
+| tt | 94.24 | 73.26 | 9.47 | 0.077 |
+| ss_hot | 116.07 | 89.87 | 11.93 | 0.076 |
+| ss_cold | 107.98 | 82.19 | 11.49 | 0.078 |
+| ff_cold | 80.16 | 63.91 | 7.41 | 0.080 |
+
+The power bench splits the 491.6 uW at tt into 76.4 uW in the bias and vocm buffer, 81.4 uW in
+the column load (45 uA), 4.4 uW in the drivers and 329.5 uW in the OTA and CMFB. The bias lines
+are mirrored at 1:7.5 to 1:15, which gave the OTA and the load the current that settle_stretch
+needed (note on the settle stretch row).
+
+The offset rows judge the sigma; the mean of the samples is given beside it because no row holds
+it (see the review row on the offset mean).
+
+The first line after an unpowered start (10 us supply ramp, rst_n released 5 us after it, 0.3 of
+full-scale light on every line, gain 4) is judged against the third line in two ways. Its sample
+as read (first_line_sample) meets 0.1 % at tt only: the photodiode bench model's transfer-gate
+source starts at the level it rests at between lines at tt, and rests at 0.431 to 0.530 V over
+the corners, so the first transfer gives floating diffusion 2.1 to 3.2 % more or less charge at
+the other corners. Scaled by each line's floating diffusion swing (first_line_readout), which
+leaves what the bias, drivers, load and amplifier add, the first line is within 0.044 % at every
+corner. The vocm buffer's follower returns to within 1 mV of vocm 26.6 to 50.6 ns after a plate
+from 0.4 or 1.2 V lands on it (50.6 ns at ss_cold), printed by the vocm_loop bench beside its
+margin.
+
+The planted faults are all caught in the same run: the start-up device tied off fails startup,
+a pixel-side array unit wired to the reference side fails LVS, the transfer pulse one count long
+fails seq_bench (11 failures), the reference side's gain units left out at gain 1 fail
+model_gain_g1 (1.418 to 1.434 at every corner), and the bias cell's fast-start switch left open
+fails first_line_readout (0.311 to 0.357 %).
 
 The read noise is an estimate. ngspice has no periodic noise analysis and its devices make no
 noise in a transient, so the noise bench runs `.noise` in the reset and signal configurations
@@ -138,13 +179,18 @@ and are not part of the column's figure.
 
 | Term at gain 4, tt | uV rms at the column |
 |---|---|
-| reset sampling (switch kT/C and OTA noise frozen on Cin) | 208.2 |
-| OTA in the signal phase | 126.3 |
-| column line (follower and load) | 106.8 |
-| bias | 25.7 |
+| reset sampling (switch kT/C and OTA noise frozen on Cin) | 208.9 |
+| OTA in the signal phase | 127.3 |
+| column line (follower and load) | 113.7 |
+| bias | 25.8 |
 | ADC sampling | 18.4 |
-| read noise, root sum of squares | 267.8 |
-| bench reference and its 1 kOhm source, apart | 40.9 |
+| read noise, root sum of squares | 271.6 |
+| bench reference and its 1 kOhm source, apart | 42.8 |
+
+The stretch row of 200 uV is missed. Its largest term falls only with a lower OTA noise factor or
+a larger unit capacitor, and a unit large enough for 200 uV (about 2.25 times its area) adds some
+33 ns to settling at ss_hot; the analysis and the four attempts are in the note on the read-noise
+stretch row.
 
 ## Real-number model
 
@@ -162,22 +208,24 @@ The `model` bench (`benches/model.py`) fits the parameters at each corner from t
 simulations on the same cells as every other bench: the column amplifier alone, driven through
 2.2 kOhm by a source that steps the column by 0, half and full scale at each gain
 (`benches/model/fit.sp`), for A1, A2, v_os, tau and the slew rate, and the noise deck for the
-read noise. It then runs the whole column at 8 light levels at gain 4
-(`benches/model/compare.sp`), replays that run's column line into the sequencer and the model in
-Icarus, and prints the largest difference of the settled samples as agree_mv. Both runs read the
+read noise. It then runs the whole column at 8 light levels at gain 4 and at gain 1
+(`benches/model/compare.sp`, `benches/model/compare_g1.sp`), replays each run's column line into
+the sequencer and the model in Icarus, and prints the largest difference of the settled samples
+at each gain and the larger of the two as agree_mv. Both runs read the
 column 5 ns ahead of the shr and shs edges, because the phase drivers put a spike of up to 0.65
 mV on it at the edges (`doc/notes/column-edge-spike.md`).
 
-| Corner | A1 at gain 4 | A2 at gain 4 (1/V) | v_os at gain 4, at the column (mV) | tau at gain 4 (ns) | A1 at gain 1 | A2 at gain 1 (1/V) | v_os at gain 1, at the column (mV) | tau at gain 1 (ns) | slew (V/us) | noise (uV) | agree_mv |
+| Corner | A1 at gain 4 | A2 at gain 4 (1/V) | v_os at gain 4, at the column (mV) | tau at gain 4 (ns) | A1 at gain 1 | A2 at gain 1 (1/V) | v_os at gain 1, at the column (mV) | tau at gain 1 (ns) | slew (V/us) | noise (uV) | agree at gain 4 / gain 1 (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.00244 | -0.00530 | -0.243 | 12.08 | 1.00811 | -0.00727 | -0.226 | 6.58 | 48.0 | 267.8 | 0.180 |
-| ss_hot | 0.99945 | -0.00307 | -0.154 | 14.61 | 1.00468 | -0.00472 | -0.132 | 7.03 | 35.1 | 277.1 | 0.141 |
-| ss_cold | 0.99193 | 0.00402 | -0.025 | 13.62 | 0.99688 | 0.00244 | -0.039 | 5.91 | 32.6 | 224.3 | 0.085 |
-| ff_cold | 1.00682 | -0.00900 | -0.378 | 9.95 | 1.01084 | -0.00613 | -0.368 | 5.88 | 65.0 | 261.0 | 0.175 |
+| tt | 1.00250 | -0.00540 | -0.238 | 10.47 | 1.00814 | -0.00727 | -0.226 | 5.74 | 48.0 | 271.6 | 0.163 / 0.027 |
+| ss_hot | 0.99949 | -0.00330 | -0.145 | 12.68 | 1.00468 | -0.00469 | -0.133 | 6.04 | 35.2 | 281.5 | 0.113 / 0.020 |
+| ss_cold | 0.99213 | 0.00396 | -0.033 | 11.81 | 0.99688 | 0.00252 | -0.039 | 5.00 | 36.1 | 227.2 | 0.088 / 0.018 |
+| ff_cold | 1.00676 | -0.00886 | -0.374 | 8.65 | 1.01085 | -0.00594 | -0.373 | 4.89 | 65.0 | 264.0 | 0.150 / 0.047 |
 
-The samples at the 8 levels reach 784 mV at gain 4, and the model meets the transistors within
-0.18 mV at every corner against the 2 mV limit. The comparison is at gain 4 only. Gain 1 enters
-the model through its own fit lines, and the model_gain_g1 row holds its gain.
+The model's samples at the 8 levels reach 754 to 765 mV at gain 4 and 286 to 291 mV at gain 1
+over the corners, and the model meets the transistors
+within 0.163 mV at gain 4 and 0.047 mV at gain 1 at every corner, against the 2 mV limit (clean-clone
+CI run of efa4c7f).
 
 The records that are too long for the transistors run on each corner's fit with `make
 model-records` (`model/records.py`, results in `doc/model/records.md`): a 256-level linearity
@@ -205,20 +253,21 @@ a little more.
 `slice4` (`spice/slice4.spice`) joins four columns to one bias and one vocm buffer. The column
 wires are coupled at the 4.9 um pitch (26.6 fF per neighbour over 2.5 mm, from the Magic tech
 file's met2 sidewall rule), and each column's load gate sits behind its own filter off the
-shared vbcol line. `doc/slice4.md` describes it.
+shared vbcol line. The slice takes rst_n for its shared bias cell, as dartcol does.
+`doc/slice4.md` describes it.
 
 | Figure | Value | Corner | Command |
 |---|---|---|---|
-| crosstalk, largest change of a dark column's sample referred to the column | 20.5 uV (row of our own, at most 200 uV) | ss_hot | `signoff sim signoff/dartcol.toml crosstalk --corner ss_hot` |
-| dark neighbours of one lit column | -13.3, -13.3 uV, and -13.5 uV on the far column | ss_hot | same |
-| dark columns with two columns lit | -20.5 and -20.3 uV | ss_hot | same |
-| power per column, slice over a line | 331.0 uW | ss_hot | same |
-| start-up of the shared bias | 4.499 us at ss_cold (0.627 to 4.499, at most 5 us) | every corner | `signoff sim signoff/dartcol.toml startup_slice --corner C` |
+| crosstalk, largest change of a dark column's sample referred to the column | 14.05 uV (row of our own, at most 200 uV) | ss_hot | `signoff sim signoff/dartcol.toml crosstalk --corner ss_hot` |
+| dark columns with column 1 lit | 14.05 and 13.68 uV on the neighbours, 13.83 uV on the far column | ss_hot | same |
+| dark columns with columns 1 and 3 lit | 8.90 and 8.68 uV | ss_hot | same |
+| power per column, slice over a line | 368.8 uW | ss_hot | same |
+| start-up of the shared bias | 3.333 us at ss_cold (0.847 to 3.333, at most 5 us) | every corner | `signoff sim signoff/dartcol.toml startup_slice --corner C` |
 
 The far column moves as much as the neighbours, so the crosstalk that is left comes through the
 shared bias lines, not the wires. The crosstalk row runs at ss_hot alone, the larger of the two
 corners looked at, because the four-column run takes about 10 minutes of a CI run. The power per
-column in the slice is at ss_hot (1.7 V), so it is not comparable with the 460.8 uW at tt.
+column in the slice is at ss_hot (1.7 V), so it is not comparable with the 491.6 uW at tt.
 
 ## Sequencer
 
@@ -232,8 +281,8 @@ in Icarus (`tb/`, described in `doc/sequencer.md`).
 | failures in the self-checking testbench | 0 | RTL in Icarus | `signoff sim signoff/dartcol.toml seq_tb --corner tt` |
 | unknown outputs after reset | 0 | RTL in Icarus | same |
 | routing violations | 0 | routed sequencer | `signoff sim signoff/dartcol.toml seq_flow --corner tt` |
-| setup and hold slack, ss, 100 C, 1.60 V, 5 % derate | 3.468 and 0.403 ns | routed sequencer | same |
-| setup and hold slack, ff, -40 C, 1.95 V, 5 % derate | 5.834 and 0.244 ns | routed sequencer | same |
+| setup and hold slack, ss, 100 C, 1.60 V, 5 % derate | 3.847 and 0.373 ns | routed sequencer | same |
+| setup and hold slack, ff, -40 C, 1.95 V, 5 % derate | 6.062 and 0.255 ns | routed sequencer | same |
 
 ## Layout
 
@@ -266,11 +315,16 @@ The plots are made by `make plots` (`doc/plots.py`) from the run above.
 The column's configuration ends SIGNOFF OPEN, which is not a sign-off: everything that failed
 is in `signoff/pending`.
 
-- Lag after an overexposed line misses its row of our own, 1.861 % of full scale at ss_hot
-  against 0.1 %. Seven attempts are recorded in `doc/notes/lag-after-overexposure.md`. The cause
-  is the photodiode bench model's empty node, which the transfer gate's edges drive into the
-  well, so the fix is a new photodiode model.
-- The stretch rows are missed: settling within 120 ns at ss_hot and ss_cold, and read noise of
-  200 uV.
+- Lag after an overexposed line misses its row of our own, 3.60 % of full scale at ss_hot
+  against 0.1 %, and the repeatability row misses by 16.4 to 20.1 mV against 0.5 mV. Both come
+  from the photodiode bench model's transfer-gate source, an n+ junction that ends each transfer
+  in the gate's subthreshold tail and keeps what the last line's photocurrent left on it. Ten
+  attempts are recorded in `doc/notes/lag-after-overexposure.md`. tx high for two counts, which
+  settle_stretch needed, about doubled both (`doc/notes/tx-two-counts.md`).
+- The first line after an unpowered start reads within 0.1 % at tt, but 1.0 to 1.5 % off at the
+  other corners, from the same node's starting level; the readout's own part is within 0.044 %
+  (`doc/notes/first-line-boot-capacitor.md`).
+- The read-noise stretch row is missed, 271.6 uV against 200 uV
+  (`doc/notes/read-noise-stretch.md`).
 - The CDS, offset and lag benches read the column at the phase edges, where a spike of up to
   0.65 mV sits (`doc/notes/column-edge-spike.md`).

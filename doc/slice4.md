@@ -5,7 +5,9 @@ buffer. Each column is `column` in `spice/dartcol.spice`, which holds the same r
 pixel, column load and column amplifier as `dartcol` but takes the bias lines and vocm as ports.
 `dartcol` itself is unchanged, so every single-column bench still probes the same nets. The nine
 phases come from one sequencer and are shared by the four columns, and each column has its own
-phase drivers, row drivers and reset driver. The reference input is one line for the slice.
+phase drivers, row drivers and reset driver. The reference input is one line for the slice, and
+so is rst_n, which the shared bias cell takes to short the vbcol filter while the sequencer is
+held in reset.
 
 | Shared line | Driven by | Users in each column |
 |---|---|---|
@@ -116,21 +118,22 @@ corner.
 
 ## Results
 
-From the clean-clone CI run of fe401bc (`.ci/run`), with the drawn OTA, CMFB and capacitor array
+From the clean-clone CI run of efa4c7f (`.ci/run`), with the drawn OTA, CMFB and capacitor array
 extracted and the other blocks from their schematics:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| startup_slice.t_start_us (at most 5) | 0.627 | 0.649 | 4.499 | 2.013 |
-| crosstalk.xtalk_uv (at most 200) | | 20.53 | | |
-| crosstalk.p_column_uw | | 331.0 | | |
+| startup_slice.t_start_us (at most 5) | 1.265 | 0.847 | 3.333 | 1.243 |
+| crosstalk.xtalk_uv (at most 200) | | 14.05 | | |
+| crosstalk.p_column_uw | | 368.8 | | |
 
-At ss_hot the crosstalk bench gives -13.30 and -13.28 uV on the neighbours of the lit column 1
-and -13.53 uV on the far column 3, and -20.53 uV (column 0) and -20.33 uV (column 2, between two
-lit columns) with columns 1 and 3 lit. The lit columns step by 196.3 mV and sample 781.0 mV. The
-far column moves as much as the neighbours, so what is left comes through the shared lines rather
-than the wires, and it grows with the number of lit columns in the slice, not of lit neighbours.
-In that run the crosstalk run took 578 s, with the sequencer's clock on the digital side.
+At ss_hot the crosstalk bench gives 14.05 and 13.68 uV on the neighbours of the lit column 1
+(columns 0 and 2) and 13.83 uV on the far column 3, and 8.90 uV (column 0) and 8.68 uV (column 2,
+between two lit columns) with columns 1 and 3 lit. The lit columns step by 177.3 mV and sample
+705.2 mV. The far column moves as much as the neighbours, so what is left comes through the
+shared lines rather than the wires. In the clean-clone CI run of fe401bc, before the bias lines
+were mirrored at 1:7.5 to 1:15 and the column load went to 45 uA, the figure was 20.53 uV, the
+slice started in 4.499 us at ss_cold, and a column took 331.0 uW at ss_hot.
 
 Commands: `signoff sim signoff/dartcol.toml startup_slice --corner C` and
 `signoff sim signoff/dartcol.toml crosstalk --corner ss_hot`.

@@ -111,10 +111,12 @@ With the load's gate settled, the second and third lines read alike (385.66 and 
 what was left was the bench. Its light started 9 ns short of one line time before the first
 transfer ends (the first line collected 0.99 of the charge of the later ones), and the
 transfer gate's source started at 0.51 V, its resting level with tx high for three counts, not
-0.4925 V as with two. Both are mended in the bench. Opening M54 leaves vbcol about 4 mV above its
-diode, where the column's own swing through colload holds it on every later line too.
+0.4925 V as with two. Both are mended in the bench. From the first line on vbcol sits
+about 4 mV above its diode (M54's opening and the column's own swing through colload), and
+stays there on the later lines.
 
-`signoff sim signoff/dartcol.toml powerup_low --corner C` with the fast start and the mended bench:
+`signoff sim signoff/dartcol.toml powerup_low --corner C` with the fast start and the mended bench
+(the clean-clone CI run of efa4c7f gives the same figures):
 
 | Corner | sample error | source before the first / third transfer | FD swing first / third | readout error | common-mode error |
 |---|---|---|---|---|---|
@@ -125,7 +127,8 @@ diode, where the column's own swing through colload holds it on every later line
 
 The readout error scales each line's sample by its floating diffusion swing, so it is what the
 bias, drivers, load and amplifier add to the first line, and the row first_line_readout holds it
-to 0.1 %.
+to 0.1 %. The planted fault that labels M54's gate vss, so the switch never closes, fails
+that row at every corner (0.311 to 0.357 % in the clean-clone CI run of efa4c7f).
 
 ## What is left
 

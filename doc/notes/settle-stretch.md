@@ -66,3 +66,20 @@ recovery of vbcol from the line's own column step through the load's overlap (vb
 in these runs). So tt settles later than its loop alone would give.
 The final value's drift over counts 85 to 98 stays within the bench's 0.2 mV (0.08 mV at tt and
 0.14 mV at ff, 1.9 V, -20 C).
+
+## With tx high for two counts
+
+The figures above are from tx high for three counts. With two (note on the transfer pulse of two
+counts), the clean-clone CI run of efa4c7f reads:
+
+| Corner | t_settle_ns | col_settle_ns | fd_follow | loop_tau_ns |
+|---|---|---|---|---|
+| tt | 94.24 | 73.26 | 0.077 | 9.47 |
+| ss, 1.7 V, 85 C | 116.07 | 89.87 | 0.076 | 11.93 |
+| ss, 1.7 V, -20 C | 107.98 | 82.19 | 0.078 | 11.49 |
+| ff, 1.9 V, -20 C | 80.16 | 63.91 | 0.080 | 7.41 |
+
+and `make crossings` on cd941ba 87.11 ns at ff, 1.7 V, 85 C and 112.94 ns at ss, 1.9 V, 85 C
+(77.97 to 112.94 ns over its four crossings). The worst corner keeps 3.9 ns, and the power row
+8.4 uW (491.6 uW at tt).
+
