@@ -126,8 +126,8 @@ first_line_readout (0.311 to 0.357 %). The three drawn cells' configurations end
 column's ends SIGNOFF OPEN, which is not a sign-off: what failed (lag, repeatability and
 first_line_sample) is in `signoff/pending`, with the figures, causes and attempts.
 
-The model's long records (`make model-records`, `doc/model/records.md`, from an earlier commit,
-dd704df) and the crossings of the specification's ranges that CI does not run (`make crossings`,
+The model's long records (`make model-records`, `doc/model/records.md`, run on efa4c7f: model
+INL at most 0.118 %, the noise record 2.1 % over the estimate) and the crossings of the specification's ranges that CI does not run (`make crossings`,
 `doc/crossings/`, from commit cd941ba: settle 77.97 to 112.94 ns, so settle_stretch holds at all
 four crossings, and gate_oxide 1.9281 V at ss, 1.9 V, 85 C) are kept apart from this run.
 

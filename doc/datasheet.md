@@ -232,21 +232,21 @@ model-records` (`model/records.py`, results in `doc/model/records.md`): a 256-le
 sweep at each gain, with INL against a best-fit line, and 1000 dark rows at gain 4 with seeded
 noise sized from the noise bench, whose rms is compared with that estimate.
 
-From `make model-records` on commit dd704df:
+From `make model-records` on commit efa4c7f:
 
 | Corner | INL gain 1 (%) | INL gain 4 (%) | noise record (uV rms) | noise estimate (uV) | record / estimate |
 |---|---|---|---|---|---|
-| tt | 0.0362 | 0.0705 | 273.4 | 267.8 | 1.021 |
-| ss_hot | 0.0235 | 0.0407 | 283.0 | 277.1 | 1.021 |
-| ss_cold | 0.0122 | 0.0534 | 229.1 | 224.3 | 1.021 |
-| ff_cold | 0.0305 | 0.1195 | 266.6 | 261.0 | 1.021 |
+| tt | 0.0362 | 0.0717 | 277.4 | 271.6 | 1.021 |
+| ss_hot | 0.0234 | 0.0438 | 287.5 | 281.5 | 1.021 |
+| ss_cold | 0.0125 | 0.0525 | 232.0 | 227.2 | 1.021 |
+| ff_cold | 0.0296 | 0.1176 | 269.6 | 264.0 | 1.021 |
 
 The noise records use the same seed at every corner, so their ratio to the estimate is the same,
 2 % high, inside the 4.5 % that 1000 samples leave at two sigma.
 
-The model's INL is that of its quadratic term alone. It lies within 0.006 % of the transistors'
-16-level INL at gain 4 at every corner and within 0.022 % at gain 1, where the transistors read
-a little more.
+The model's INL is that of its quadratic term alone. Against the transistors' 16-level INL in
+the CI run above it lies within 0.023 % at gain 4 (0.1176 against 0.1399 % at ff_cold) and within
+0.019 % at gain 1, where the transistors read a little more.
 
 ## Four-column slice
 

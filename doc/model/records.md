@@ -5,7 +5,7 @@ INL is against a best-fit line over 256 evenly spaced levels to full scale (300 
 
 | Corner | INL gain 1 (%) | INL gain 4 (%) | noise record (uV rms) | noise estimate (uV) | record / estimate |
 |---|---|---|---|---|---|
-| tt | 0.0362 | 0.0705 | 273.4 | 267.8 | 1.021 |
-| ss_hot | 0.0235 | 0.0407 | 283.0 | 277.1 | 1.021 |
-| ss_cold | 0.0122 | 0.0534 | 229.1 | 224.3 | 1.021 |
-| ff_cold | 0.0305 | 0.1195 | 266.6 | 261.0 | 1.021 |
+| tt | 0.0362 | 0.0717 | 277.4 | 271.6 | 1.021 |
+| ss_hot | 0.0234 | 0.0438 | 287.5 | 281.5 | 1.021 |
+| ss_cold | 0.0125 | 0.0525 | 232.0 | 227.2 | 1.021 |
+| ff_cold | 0.0296 | 0.1176 | 269.6 | 264.0 | 1.021 |
