@@ -86,9 +86,9 @@ else
 * gain-4 full scale is 4 times 200 mV at the column
   let sample_error_pct = 100 * abs(sample_first - sample_third) / 0.8
 * Floating diffusion's swing in each line: from 2 ns before tx rises to where shs opens. The
-* first line's sample scaled by the third line's sample per volt of that swing takes the
+* first line's sample against the third line's scaled to the first line's swing takes the
 * photodiode model's own difference out (its transfer gate's source starts at the tt level),
-* and leaves what the column and amplifier add to the first line.
+* and leaves what the bias, drivers, load and amplifier add to the first line.
   meas tran tx_first when v(tx)=$&half rise=1 td=$&released
   meas tran tx_third when v(tx)=$&half rise=3 td=$&released
   let before_first = tx_first - 2n
