@@ -104,8 +104,8 @@ let f_low = 1 / (2 * pi * exp(0.5772) * 250n)
 set column_nfet = ( xpixel.xm1 xpixel.xm5 xload.xm1 )
 set column_nlvt = ( xpixel.xm2 xpixel.xm3 xpixel.xm4 xwire.xrs1 xwire.xrs2 xwire.xrs3 xwire.xrs4 )
 set column_res = ( xwire.rw1 xwire.rw2 xwire.rw3 xwire.rw4 )
-set bias_nfet = ( xbias.xm1 xbias.xm2 xbias.xm6 xbias.xm7 xbias.xm11 xbias.xm13 xbias.xm13b xbias.xm15 xbias.xm17 xbias.xm20 xbias.xm20b xbias.xm20c xbias.xm22 xvocmbuf.xm24 xvocmbuf.xm43 xvocmbuf.xm44 xbias.xm60 xbias.xm61 xbias.xm63 xbias.xm63b )
-set bias_pfet = ( xbias.xm3 xbias.xm4 xbias.xm5 xbias.xm8 xbias.xm10 xbias.xm10b xbias.xm10c xbias.xm10d xbias.xm12 xbias.xm12b xbias.xm12c xbias.xm12d xbias.xm14 xbias.xm16 xvocmbuf.xm18 xbias.xm21 xbias.xm23 xvocmbuf.xm42 xbias.xm49 xbias.xm62 )
+set bias_nfet = ( xbias.xm1 xbias.xm2 xbias.xm6 xbias.xm7 xbias.xm11 xbias.xm13 xbias.xm13b xbias.xm15 xbias.xm17 xbias.xm20 xbias.xm20b xbias.xm20c xbias.xm22 xvocmbuf.xm24 xvocmbuf.xm43 xvocmbuf.xm44 xbias.xm60 xbias.xm61 xbias.xm63 xbias.xm63b xbias.xm53 xbias.xm54 )
+set bias_pfet = ( xbias.xm3 xbias.xm4 xbias.xm5 xbias.xm8 xbias.xm10 xbias.xm10b xbias.xm10c xbias.xm10d xbias.xm12 xbias.xm12b xbias.xm12c xbias.xm12d xbias.xm14 xbias.xm16 xvocmbuf.xm18 xbias.xm21 xbias.xm23 xvocmbuf.xm42 xbias.xm49 xbias.xm62 xbias.xm52 )
 set bias_nlvt = ( xvocmbuf.xm30 xvocmbuf.xm32 xvocmbuf.xm34 xbias.xm50 xbias.xm51 )
 set bias_plvt = ( xvocmbuf.xm31 xvocmbuf.xm33 xvocmbuf.xm35 xvocmbuf.xm40 xvocmbuf.xm41 )
 set bias_res = ( xbias.xr1 xbias.xr2 xbias.xr3 xbias.xr4 xbias.xr5 xbias.xr10 xbias.xr11 xbias.xr12 xbias.xr13 xbias.xr14 xbias.xr15 xbias.xr16 xbias.xr17 xbias.xr18 )

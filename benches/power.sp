@@ -8,7 +8,7 @@ vlight light 0 0.34
 * Each block's share is the current of its devices that hang on vdd. The OTA is drawn, and its
 * extracted devices have no names to probe, so the OTA and the CMFB (which draws no DC) are what
 * is left of the supply current.
-set bias_pfet = ( xbias.xm3 xbias.xm4 xbias.xm8 xbias.xm10 xbias.xm10b xbias.xm10c xbias.xm10d xbias.xm12 xbias.xm12b xbias.xm12c xbias.xm12d xbias.xm14 xbias.xm16 xbias.xm21 xbias.xm49 xvocmbuf.xm42 xvocmbuf.xm18 )
+set bias_pfet = ( xbias.xm3 xbias.xm4 xbias.xm8 xbias.xm10 xbias.xm10b xbias.xm10c xbias.xm10d xbias.xm12 xbias.xm12b xbias.xm12c xbias.xm12d xbias.xm14 xbias.xm16 xbias.xm21 xbias.xm49 xbias.xm52 xvocmbuf.xm42 xvocmbuf.xm18 )
 set bias_nlvt = ( xvocmbuf.xm32 xvocmbuf.xm34 )
 set bias_res = ( xbias.xr3 xbias.xr10 )
 set driver_cells = ( xamp.xcore.xdshr xamp.xcore.xdcfr xamp.xcore.xdgsa xamp.xcore.xdgsb xamp.xcore.xdshs xamp.xcore.xdcm1 xamp.xcore.xdcm2 xamp.xcore.xdcfd xamp.xcore.xdshd xtxdrv )

@@ -17,15 +17,10 @@ cwbcol vbcol vss 45f
 cwocm vocm vss 45f
 .ends slicebias
 
-* Each column load's gate has a filter of its own on the shared vbcol line, 1 MOhm and a
-* 24 x 24 um capacitor like the bias cell's. A full-scale column step kicks its load's gate
-* through the drain overlap; on one shared node that kick moved every other column by about
-* 1.2 mV within the line. Behind the filter it stays on its own column, whose gate node then
-* has the same capacitance as in a single column.
-.subckt loadfilter vbcol gate vss
-xr vbcol gate vss sky130_fd_pr__res_high_po W=0.35 L=1000
-xc gate vss sky130_fd_pr__cap_mim_m3_1 W=24 L=24
-.ends loadfilter
+* Each column load's gate has a filter of its own on the shared vbcol line, the leaf cell
+* loadfilter (xschem/loadfilter.sch): a full-scale column step kicks its load's gate through the
+* drain overlap, and on one shared node that kick moved every other column by about 1.2 mV
+* within the line.
 
 .subckt slice4 vdd vss pd0 pd1 pd2 pd3 vref rs rst tx shr cfr gsel shs cm1 cm2
 + outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 col0 col1 col2 col3 rst_n

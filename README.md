@@ -39,7 +39,8 @@ carries neither the pixel's reset level nor the OTA's offset. The target is 0.1 
 | vocmbuf | xschem | vocm loop amplifier and class-AB follower |
 | colamp | SPICE (`spice/colamp.spice`) | OTA, CMFB, capacitor array, switches and drivers |
 | dartcol | SPICE (`spice/dartcol.spice`) | bias, vocm buffer, pixel with its drivers, load and column amplifier |
-| slice4 | SPICE (`spice/slice4.spice`) | four columns (`column`, the column without its bias) on one bias and vocm buffer, each column load behind its own gate filter |
+| loadfilter | xschem | the gate filter of each column load in the slice: about 1 MOhm of res_high_po and a 24 x 24 um MIM |
+| slice4 | SPICE (`spice/slice4.spice`) | four columns (`column`, the column without its bias) on one bias and vocm buffer, each column load behind its own gate filter (loadfilter) |
 | sequencer | SystemVerilog (`rtl/sequencer.sv`) | line counter and phase decoder, run in ngspice through d_cosim and Icarus, and taken through the kit's OpenROAD flow on sky130_fd_sc_hd (`flow/`) |
 | dartcol_model | SystemVerilog (`model/dartcol_model.sv`) | real-number model of the column amplifier, fitted at each corner by the `model` bench |
 

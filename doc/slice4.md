@@ -30,7 +30,7 @@ A column that steps by full scale at tx pulls its load's drain down by about 200
 drain overlap kicks the load's gate. With one vbcol node for four loads that kick lowered every
 column's load current inside the line, and every dark column moved by about 1.16 mV at the
 column (`doc/notes/slice-load-gate-crosstalk.md`). Each load's gate therefore sits behind its own
-filter, `loadfilter`, 1 MOhm of res_high_po (W = 0.35 um, L = 1000 um) and a 24 x 24 um MIM
+filter, the leaf cell `loadfilter` (`xschem/loadfilter.sch`), 1 MOhm of res_high_po (W = 0.35 um, L = 1000 um) and a 24 x 24 um MIM
 capacitor like the bias cell's own vbcol capacitor. The kick then stays on its own column, whose
 gate node has about the capacitance it has in a single column, and the filter passes no DC
 current. The filter's time constant is about 1.7 us, so the gate follows the shared line between
