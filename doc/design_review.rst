@@ -323,7 +323,10 @@ pass, and the row that shows it stands in ``signoff/pending``.
        and the column benches' maximum step); settle, headroom and crosstalk keep 0.2 ns where
        they read an edge. No measurement or corner was dropped.
      - The clean-clone CI run of efa4c7f took 16 min 20 s on 8 cores (16 min 45 s for
-       7150b8b). Met.
+       7150b8b). Two clean-clone runs of 2dd2f8c, with the same figures, took 31 min 0 s and
+       26 min 54 s: every bench ran about twice as long (user time 179 and 165 minutes against
+       102), so the machine's speed varies, and on its slow turns the run passes 25 minutes and
+       can pass 30. Met on the fast run only; open.
    * - R30
      - The first line after an unpowered start read 12 to 13 % low at tt: the reset driver's
        boot capacitor had never been charged, and the power-up benches started from an idle

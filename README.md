@@ -64,7 +64,11 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit efa4
 `signoff/`. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.7 V, 85 C), ss_cold (ss, 1.7 V,
 -20 C) and ff_cold (ff, 1.9 V, -20 C). "Extracted core" means the column with the drawn OTA, CMFB
 and capacitor array simulated from their extracted netlists (capacitance only) and the other
-blocks from their schematics with estimated wire loads. The margin is the worst corner's distance
+blocks from their schematics with estimated wire loads. Two later clean-clone runs of 2dd2f8c,
+which makes the slice's gate filter a leaf cell of its own, gave every figure the same; they took
+31 min 0 s and 26 min 54 s on the same machine, where every bench ran about twice as long (user
+time 179 and 165 minutes against 102), so the machine's speed, not the work, set their length.
+The margin is the worst corner's distance
 to the limit, and in brackets as a share of the limit; a row with less than about 5 % to spare is
 marked "just met", because a small change can lose it. The datasheet (`doc/datasheet.md`) gives
 the same figures with the command behind each, and the curves.
@@ -154,7 +158,8 @@ make test
 ```
 
 `.ci/run` installs what these need and then runs `make test`. The run of `.ci/run` behind the
-table above took 16 min 20 s on 8 cores, nearly all of it in `signoff run signoff/dartcol.toml`. While working, run one
+table above took 16 min 20 s on 8 cores (26 min 54 s and 31 min 0 s in the two runs of 2dd2f8c on
+a slower turn of the same machine), nearly all of it in `signoff run signoff/dartcol.toml`. While working, run one
 bench at one corner, for example
 `signoff sim signoff/dartcol.toml settle --corner tt`.
 

@@ -70,7 +70,8 @@ and -20 C (ff_cold). Where the specification names one corner, the figure is giv
 ## Performance
 
 All figures come from one run: `.ci/run` on a clean clone of commit efa4c7f, which runs `signoff
-run` on every configuration in `signoff/`. The column's rows are in `signoff/dartcol.toml`, and
+run` on every configuration in `signoff/`. Two clean-clone runs of 2dd2f8c, in which the slice's
+gate filter became the leaf cell loadfilter, gave every figure the same. The column's rows are in `signoff/dartcol.toml`, and
 `signoff sim signoff/dartcol.toml BENCH --corner C` repeats any one of them. "Extracted core"
 means the column with the drawn OTA, CMFB and capacitor array simulated from their extracted
 netlists (capacitance only) and every other block from its schematic with estimated wire loads.
