@@ -11,11 +11,17 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 all: netlists cosim layout
 
-cosim: build/rtl/sequencer.vvp
+cosim: build/rtl/sequencer.vvp build/rtl/sequencer_warm.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $< 2>build/rtl/iverilog.log || { cat build/rtl/iverilog.log; exit 1; }
+
+# The sequencer as it runs long after its start-up wait, for the idle bench
+build/rtl/sequencer_warm.vvp: rtl/sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Psequencer.WARMUP_REFRESHES=0 -o $@ $< 2>build/rtl/iverilog_warm.log \
+	  || { cat build/rtl/iverilog_warm.log; exit 1; }
 
 netlists: $(NETLISTS)
 

@@ -240,7 +240,7 @@ def fit_slew(time, columns, line):
 def read_figure(text, name):
     found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE)
     if len(found) != 1:
-        raise ModelError(f"expected one {name} in the noise run, found {len(found)}")
+        raise ModelError(f"expected one {name} in the run's output, found {len(found)}")
     return float(found[0])
 
 
