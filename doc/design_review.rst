@@ -7,7 +7,7 @@ cases (R12 to R14), and a review of the first transistor-level column, which rer
 bench with inner nodes saved and took it through the crossings of the specification's ranges, added
 R15 to R22, and the work on the model, the slice and CI time added R23 to R25. The review of the
 landings that put the OTA, CMFB and capacitor array into every column bench added R26 to R31, and
-the stretch rows and the photodiode model added R32 to R34. The statuses of R1 to R14 give the run of 8c8da1f, from before the pixel, the OTA and
+the stretch rows and the photodiode model added R32 to R34, and the idle between frames added R35. The statuses of R1 to R14 give the run of 8c8da1f, from before the pixel, the OTA and
 the core changed; the README's results table gives every row's figure from the latest run. Each finding below is kept with the test or run in this repository that covers
 it, and its status in the first transistor-level cut. "Open" means the case is not yet shown to
 pass, and the row that shows it stands in ``signoff/pending``.
@@ -396,3 +396,9 @@ pass, and the row that shows it stands in ``signoff/pending``.
        source, which ends each transfer in the gate's subthreshold tail; about 0.1 % would need
        that node near 0.05 fF. Ten attempts are recorded (note on lag after an overexposed
        line). Open, in ``signoff/pending``.
+   * - R35
+     - After a second's idle at ss_hot the first line read 2.1 % low: rs and rst held high let
+       the drivers' boost leak below VDD.
+     - high
+     - The sequencer refreshes both drivers every 100 idle counts.
+     - ``idle`` bench, rows idle_first_line and idle_first_line_ff_hot_low: met.

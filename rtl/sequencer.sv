@@ -1,22 +1,12 @@
 // Dartcol line sequencer.
 //
 // A row start accepted while idle (or in the last count of a line) runs one line of 100
-// counts, during which a decoder turns the count into the nine column phases, registered
-// as one vector. Between lines the sequencer idles with the row selected and its pixel in
-// reset (rs, rst high), the amplifier in reset (shr, cfr high) and the CMFB refreshing (cm1,
-// cm2 alternating). Holding rs keeps the column at its reset level while idle: a column
-// pulled to ground puts the load in triode, and the change of its gate charge when the next
-// line lifts the column kicks the load's slow gate filter by about 37 mV, which then drifts
-// back through the following lines. rst rises at count 99 and holds floating diffusion at VDD
-// before rs falls at count 0, which leaves one count of gap for the switch to the next row
-// (the plan has two, counts 99 and 0). When rs fell in the same count as rst rose, the
-// follower's source jumped as its current stopped and carried floating diffusion 0.1 V above
-// VDD before the boosted gate had the reset device on. rst stays high whenever rs is low, so
-// floating diffusion never floats while its row is deselected. tx is high for two counts, 43 and
-// 44, one fewer than the plan's, because the photodiode empties within a few nanoseconds and the
-// count goes to settling. After reset it
-// accepts no row start until WARMUP_REFRESHES idle refreshes have run, so the CMFB has
-// settled before the first line. rst_n puts the phases in that idle state at once.
+// counts, during which a decoder turns the count into the nine column phases, registered as
+// one vector. Between lines the sequencer idles with the row selected and its pixel in reset
+// (rs, rst high), the amplifier in reset (shr, cfr high) and the CMFB refreshing (cm1, cm2
+// alternating). Every 100 idle counts it drops rs for one count and then rst for four, as a
+// line does, so both bootstrapped row drivers keep their boost however long the idle lasts.
+// After reset it accepts no row start until WARMUP_REFRESHES CMFB refreshes have run.
 
 `timescale 1ns / 1ps
 
@@ -43,7 +33,11 @@ module sequencer #(
   logic [5:0] refreshes;
   logic       warm;
   logic       gain1_line;
+  logic       waiting;
+  logic       gain1_waiting;
 
+  logic       request;
+  logic       dip;
   logic       accept;
   logic       last_count;
   logic       running_next;
@@ -52,7 +46,12 @@ module sequencer #(
 
   assign warm       = (refreshes == 6'(WARMUP_REFRESHES));
   assign last_count = running && (count == 7'(LINE_COUNTS - 1));
-  assign accept     = row_start && warm && (!running || last_count);
+  // A row start that comes while an idle refresh holds rst low waits one count, in which rst
+  // rises. When rs fell in the same count as rst rose, the follower's source jumped as its
+  // current stopped and lifted floating diffusion 0.1 V above VDD before the reset device was on.
+  assign request    = row_start || waiting;
+  assign dip        = !running && !phase[RST];
+  assign accept     = request && warm && (!running || last_count) && !dip;
 
   // next line state
   always_comb begin
@@ -64,8 +63,8 @@ module sequencer #(
     end else if (last_count) begin
       running_next = 1'b0;
       count_next   = '0;
-    end else if (running) begin
-      count_next = count + 7'd1;
+    end else begin
+      count_next = (count == 7'(LINE_COUNTS - 1)) ? '0 : count + 7'd1;
     end
   end
 
@@ -73,6 +72,8 @@ module sequencer #(
   always_comb begin
     phase_next = '0;
     if (running_next) begin
+      // rst rises at count 99, a count before rs falls, and holds floating diffusion at VDD
+      // while the row is switched. tx is two counts long, 43 and 44.
       phase_next[RS]   = (count_next >= 7'd1);
       phase_next[SHR]  = (count_next >= 7'd1) && (count_next < 7'd40);
       phase_next[CFR]  = (count_next >= 7'd1) && (count_next < 7'd41);
@@ -90,34 +91,41 @@ module sequencer #(
         phase_next[CFR] = phase[CFR];
       end
     end else begin
-      phase_next[RS]   = 1'b1;
+      // Idle: rs stays high so the column sits at its reset level. A column pulled to ground
+      // puts the load in triode, and the next line's lift kicks the load's slow gate filter.
+      phase_next[RS]   = (count_next != 7'd0);
       phase_next[SHR]  = 1'b1;
       phase_next[CFR]  = 1'b1;
       phase_next[CM1]  = (idle_step == 2'd1);
       phase_next[CM2]  = (idle_step == 2'd3);
       phase_next[GSEL] = phase[GSEL];
 
-      // rst drops for the four counts of the second refresh of the start-up wait. The reset
-      // driver charges its boot capacitor only while rst is low, and rst held high since
-      // power-up would leave it empty for the first line, which then resets floating
-      // diffusion about 0.55 V short.
-      phase_next[RST]  = (refreshes != 6'd1);
+      // The drivers recharge their boot capacitors only while their input is low, and their
+      // pull-down leaks a held boost away within milliseconds at 85 C. rst is low in idle counts
+      // 1 to 4, one count after rs, so floating diffusion never floats with its row deselected.
+      phase_next[RST]  = (count_next == 7'd0) || (count_next > 7'd4) || (warm && request);
     end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       running    <= 1'b0;
-      count      <= '0;
+      count      <= 7'(LINE_COUNTS - 1);
       idle_step  <= '0;
       refreshes  <= '0;
       gain1_line <= 1'b0;
+      waiting    <= 1'b0;
+      gain1_waiting <= 1'b0;
       phase      <= IDLE_PHASE;
     end else begin
       running <= running_next;
       count   <= count_next;
       phase   <= phase_next;
-      if (accept) gain1_line <= !gain4;
+      waiting <= request && warm && dip;
+
+      // gain4 is taken with the row start, also when its line waits a count
+      if (row_start && !waiting) gain1_waiting <= !gain4;
+      if (accept) gain1_line <= waiting ? gain1_waiting : !gain4;
 
       if (!running_next) idle_step <= idle_step + 2'd1;
       else idle_step <= '0;

@@ -8,7 +8,7 @@ module seq_tb;
   localparam int LINE_COUNTS = 100;
   localparam int WARMUP_REFRESHES = 40;
   localparam int WARMUP_CLOCKS = WARMUP_REFRESHES * 4;
-  localparam int RST_PULSE_FROM = 3, RST_PULSE_TO = 6;
+  localparam int REFRESH_RST_FROM = 1, REFRESH_RST_TO = 4;
   localparam int SAMPLE_COUNT = 65;
   localparam int CLOCK_LIMIT = 4000;
   localparam real SAMPLE_TOLERANCE_V = 0.5e-3;
@@ -106,8 +106,10 @@ module seq_tb;
     column_factor = 1.0 - $exp(-STEP_NS / 12.0);
   end
 
-  // Each fall of rs selects the next row, with its own exposure.
-  always @(negedge phase[RS]) begin
+  // Each line selects the next row, with its own exposure. The idle refresh's rs drop keeps
+  // the row it has.
+  event line_started;
+  always @(line_started) begin
     row = row + 1;
     pd = light_v(row);
     fd = FD_NEW_ROW_V;
@@ -158,15 +160,19 @@ module seq_tb;
     return p;
   endfunction
 
-  // Idle refresh: cm1 one count after the sequencer goes idle, cm2 two counts later. In the
-  // start-up wait rst is low in idle counts 3 to 6, the second refresh.
-  function automatic logic [8:0] idle_phase(int idle_count, logic [8:0] held, logic startup);
+  // Idle: cm1 one count after the sequencer goes idle, cm2 two counts later. Every 100 counts
+  // from the first idle count, rs is low for one count and rst for the next four, which a row
+  // start waiting to run cuts short.
+  function automatic logic [8:0] idle_phase(int idle_count, logic [8:0] held, logic waiting);
     logic [8:0] p;
+    int refresh;
     p = IDLE_PHASE;
     p[GSEL] = held[GSEL];
     p[CM1] = (idle_count % 4 == 1);
     p[CM2] = (idle_count % 4 == 3);
-    if (startup && idle_count >= RST_PULSE_FROM && idle_count <= RST_PULSE_TO) p[RST] = 1'b0;
+    refresh = idle_count % LINE_COUNTS;
+    if (refresh == 0) p[RS] = 1'b0;
+    if (refresh >= REFRESH_RST_FROM && refresh <= REFRESH_RST_TO && !waiting) p[RST] = 1'b0;
     return p;
   endfunction
 
@@ -177,15 +183,21 @@ module seq_tb;
   int expect_count;
   int expect_idle_count;
   int clocks_since_reset;
-  logic expect_startup;
   int line_index = -1;
   real line_light;
   logic accept;
+  logic request;
+  logic expect_waiting;
+  logic waited;
+  logic waiting_gain4;
+  logic warm;
 
   logic reset_since_check = 1'b1;
   logic first_line_due = 1'b1;
   int refreshes_seen = 0;
   int reset_pulses_seen = 0;
+  int rs_held = 0;
+  int rst_held = 0;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -194,23 +206,30 @@ module seq_tb;
       refreshes_seen = 0;
       reset_pulses_seen = 0;
       expected = IDLE_PHASE;
-      expect_startup = 1'b1;
+      expect_waiting = 1'b0;
       expect_running = 1'b0;
       expect_count = 0;
       expect_idle_count = -1;
       clocks_since_reset = 0;
     end else begin
       clocks_since_reset++;
-      accept = (row_start === 1'b1) && (clocks_since_reset >= WARMUP_CLOCKS) &&
-          (!expect_running || expect_count == LINE_COUNTS - 1);
+      warm = (clocks_since_reset >= WARMUP_CLOCKS);
+
+      // A row start that comes while an idle refresh holds rst low waits one count.
+      waited = expect_waiting;
+      request = (row_start === 1'b1) || expect_waiting;
+      accept = request && warm && (!expect_running || expect_count == LINE_COUNTS - 1) &&
+          !(!expect_running && !expected[RST]);
+      if (row_start === 1'b1 && !expect_waiting) waiting_gain4 = gain4;
+      expect_waiting = request && warm && !accept && !expect_running;
 
       if (accept) begin
         expect_running = 1'b1;
-        expect_startup = 1'b0;
         expect_count = 0;
-        expect_gain4 = gain4;
+        expect_gain4 = waited ? waiting_gain4 : gain4;
         line_index++;
         line_light = light_v(line_index);
+        -> line_started;
       end else if (expect_running && expect_count == LINE_COUNTS - 1) begin
         expect_running = 1'b0;
         expect_idle_count = 0;
@@ -221,7 +240,7 @@ module seq_tb;
       end
 
       if (expect_running) expected = line_phase(expect_count, expected, !expect_gain4);
-      else expected = idle_phase(expect_idle_count, expected, expect_startup);
+      else expected = idle_phase(expect_idle_count, expected, expect_waiting);
     end
   end
 
@@ -259,6 +278,13 @@ module seq_tb;
         if (phase[GSEL] !== previous[GSEL] && !(phase[SHR] && previous[SHR]))
           fail("gsel changed while shr was low");
       end
+
+      // Idle counts that rs and rst have each stayed high for. A driver whose input stays high
+      // for longer than a line is not refreshed as it is in lines.
+      rs_held = (!expect_running && phase[RS]) ? rs_held + 1 : 0;
+      rst_held = (!expect_running && phase[RST]) ? rst_held + 1 : 0;
+      if (rs_held == LINE_COUNTS) fail("rs held high for a line's time while idle");
+      if (rst_held == LINE_COUNTS) fail("rst held high for a line's time while idle");
 
       // start-up wait, counted on the outputs
       if (!expect_running && phase[CM1] && !previous[CM1]) refreshes_seen++;
@@ -372,6 +398,14 @@ module seq_tb;
     // a missing row start, then a row start on the first idle count
     wait_clocks(1);
     start_line(1'b0);
+    to_last_count();
+
+    // a missing row start, then one in the third idle count, which the refresh holds over a
+    // count with rst raised; gain4 moves in that count
+    wait_clocks(3);
+    pulse_row_start(1'b0);
+    gain4 = 1'b1;
+    wait_clocks(1);
     to_last_count();
 
     // reset in mid-line, between clock edges

@@ -8,7 +8,10 @@ T {bootstrapped reset driver} -120 -400 0 0 0.4 0.4 {}
 T {While in is low the pull-down holds out at vss and M5
 charges the top plate of Cb to vdd. When in rises the pass
 device joins boot to out and kick lifts the bottom plate, so
-out settles near 1.6 VDD and is refreshed on every pulse.} -120 -360 0 0 0.25 0.25 {}
+out settles near 1.6 VDD. Held high, the boost leaks away
+through the pull-down, to below VDD within 100 ms at 85 C,
+so in must fall at least once a line: the sequencer drops it
+for four counts in every 100 while idle.} -120 -360 0 0 0.25 0.25 {}
 T {input inverter, also gates
 the pass device and pull-down} -120 110 0 0 0.2 0.2 {}
 T {kick driver for Cb

@@ -47,10 +47,13 @@ count given.
 | shs | 20 | 65 | ADC capacitors track, the sample is taken as shs falls |
 | tx | 43 | 45 | charge transfer (two counts; the photodiode empties in about 0.5 ns) |
 
-While no line runs, rs, rst, shr and cfr stay high and cm1 and cm2 keep alternating. After rst_n
-the sequencer accepts no row start for 1.6 us, while the CMFB settles. In the second refresh of
-that wait rst is low for four counts, with rs high, so the reset driver's boot capacitor is
-charged before the first line.
+While no line runs, rs, rst, shr and cfr stay high and cm1 and cm2 keep alternating, and every
+100 counts rs drops for one count and rst for the next four, as at the start of a line. The
+row drivers are bootstrapped, and a boost held high leaks away (below VDD within 100 ms at 85 C),
+so this refresh is what lets a line start after an idle of any length. A row start is taken on
+the next clock edge, or one edge later if it comes while the refresh holds rst low. After rst_n
+the sequencer accepts no row start for 1.6 us, while the CMFB settles, and the refresh right
+after the release charges the reset driver's boot capacitor before the first line.
 
 ## Operating conditions
 

@@ -3,9 +3,10 @@
 The sequencer (`rtl/sequencer.sv`) makes the nine phases of the column from a 100 MHz clock. A
 row start runs one line of 100 counts (1 µs), and a decoder turns the count into the phases,
 which leave the block as one registered vector. Between lines the sequencer idles with the row
-selected and its pixel in reset, the amplifier in reset and the CMFB refreshing, so the next line
-can start at any time. The array shares one sequencer, and in ngspice it runs through d_cosim and
-Icarus.
+selected and its pixel in reset, the amplifier in reset and the CMFB refreshing, and every 100
+counts it recharges both bootstrapped row drivers. A line can therefore start after an idle of any
+length, on the clock edge that samples its row start or, during four counts of each 100, one
+count later. The array shares one sequencer, and in ngspice it runs through d_cosim and Icarus.
 
 ## Ports
 
@@ -19,8 +20,9 @@ Icarus.
 
 ## Line timing
 
-Count 0 begins on the clock edge that samples the row start, and each phase changes on the clock
-edge that begins its count.
+Count 0 begins on the clock edge that samples the row start (one edge later if an idle refresh
+holds rst low then, see Row starts), and each phase changes on the clock edge that begins its
+count.
 
 | Phase | Bit | High from count | Low at count |
 |---|---|---|---|
@@ -52,9 +54,19 @@ rst, shr, cfr, cm1 and cm2. shr opens one count before cfr.
 
 ## Idle, start-up and reset
 
-While no line runs, rs, rst, shr and cfr are high (rst with one exception in the start-up wait,
-below), tx and shs are low, and gsel keeps its value.
-cm1 is high one count after the sequencer goes idle and cm2 two counts later, every four counts.
+While no line runs, rs, rst, shr and cfr are high, tx and shs are low, and gsel keeps its value,
+except for the refresh of the row drivers below. cm1 is high one count after the sequencer goes
+idle and cm2 two counts later, every four counts.
+
+The count keeps running while idle, from idle count 0 on the first edge after a line or after the
+release of rst_n. In idle count 0 and every 100 counts after it rs is low for one count, and in
+idle counts 1 to 4 rst is low, as in a line. Both row drivers are bootstrapped and recharge their
+boot capacitors only while their input is low, and at 85 C their pull-down leaks a held boost
+away. Held high through a second at ss_hot, the reset and row lines fell from 2.93 and 2.12 V to
+1.58 V, below VDD, floating diffusion settled 0.30 V low, and the first line after that idle read
+2.1 % of full scale low (`idle` bench, note on boosted row lines over a long idle). With the
+refresh neither line is held for more than 99 counts. rs falls while rst is high, and rst falls
+only while rs is high, so floating diffusion is never left floating with its row deselected.
 
 rst_n puts the phases in this idle state at once, with gsel low (gain 4), and restarts the
 start-up wait. After rst_n is released the sequencer ignores row starts until 40 idle refreshes
@@ -62,22 +74,26 @@ have run, which is 160 counts (1.6 µs). A row start sampled on the 160th rising
 the release is the first one accepted. Note that count 0 of that line takes the place of the 40th
 idle cm2 pulse, so 40 cm1 pulses and 39 cm2 pulses precede it.
 
-In the second refresh of the start-up wait, idle counts 3 to 6 after the release, rst is low
-for four counts. The reset driver charges its boot capacitor only while rst is low, and rst is
-high from rst_n on. Without this pulse the first line after power-up reset floating diffusion
-from an empty boot capacitor. In the power-up bench at tt the reset gate then reached 1.64 V
-instead of 3.15 V, floating diffusion 1.15 V instead of 1.76 V, and the first line's sample
-came out 36 mV (4.5 % of full scale) low. rs stays high through the pulse, so floating
-diffusion floats only while its row is selected, as it does from count 14 of every line. The
-row-select driver needs no such pulse, because rs falls at count 0 of every line, the first one
-included, and its boot capacitor is charged in that count.
+The refresh right after the release also charges the reset driver's boot capacitor, which is
+empty after power-up, before the first line. Without an rst pulse in the start-up wait the first
+line after power-up reset floating diffusion from the empty capacitor: in the power-up bench at tt
+the reset gate reached 1.64 V instead of 3.15 V and the first line's sample came out 36 mV (4.5 %
+of full scale) low.
 
 ## Row starts
 
 A row start is accepted while the sequencer is idle (after the start-up wait) or in count 99,
 which runs the next line back to back. A row start in any other count is ignored. A line with no
-row start in its count 99 returns the sequencer to idle. gain4 is sampled only with the accepted
-row start, so it may change during the line.
+row start in its count 99 returns the sequencer to idle. gain4 is sampled only with the row
+start, so it may change during the line.
+
+A row start that comes while an idle refresh holds rst low (idle counts 1 to 4 of each 100)
+waits one count. rst rises on the edge that samples it, and count 0 begins on the next edge, with
+the gain taken with the row start. Count 0 drops rs, and when rs fell in the same count as rst
+rose, the follower's source jumped as its current stopped and carried floating diffusion 0.1 V
+above VDD before the reset device was on. In a scratch run of the idle bench's first-line deck at
+ff, 1.7 V, 85 C with the row start in a refresh, the reset line reached 2.796 V against 2.799 V
+for a row start outside it, and floating diffusion reset to the same level.
 
 ## Testbench
 
@@ -85,8 +101,9 @@ The testbench (`tb/seq_tb.sv`) drives the column model (`model/dartcol_model.sv`
 parameters) with the sequencer. A behavioural pixel in the testbench drives the column line. Its
 floating diffusion resets to 1.5 V through rst, tx moves the row's photodiode signal onto it with
 a 2 ns time constant, and the column follows floating diffusion less 0.77 V with a 12 ns time
-constant while rs is high and falls towards 0.2 V while rs is low. Each fall of rs selects the
-next row, whose light is taken from a table of 16 values between 0 and 190 mV of column swing.
+constant while rs is high and falls towards 0.2 V while rs is low. Each line selects the next row,
+whose light is taken from a table of 16 values between 0 and 190 mV of column swing, and an idle
+refresh keeps the row it has.
 
 The stimulus is fixed and counted in clocks. It covers the following cases:
 
@@ -96,6 +113,8 @@ The stimulus is fixed and counted in clocks. It covers the following cases:
 - a line with no row start behind it, 38 idle counts, and a row start on the first idle count
 - lines back to back with the gain changed from line to line (4 then 1, and 1, 4, 4, 1, 4),
   and gain4 changed during a line
+- a line with no row start behind it and a row start in the third idle count, while the refresh
+  holds rst low, which waits a count, with gain4 changed in that count
 - rst_n asserted between clock edges at count 57, and the start-up wait again, with a row start
   on clock 158 ignored and one on clock 160 accepted
 
@@ -111,6 +130,7 @@ phase vector for each count. The testbench checks, in the middle of each count:
 | the model's gain equals the gain asked for with the row start | one failure for each line |
 | at least 40 idle cm1 pulses before the first line after a reset | one failure |
 | an rst pulse in the start-up wait before the first line after a reset | one failure |
+| rs, and rst, high through 100 idle counts | one failure each time |
 | rst high whenever rs is low | one failure for each count |
 | the idle phases 1 ns after rst_n falls | one failure |
 
@@ -136,8 +156,8 @@ alone.
 | Run | failures | unknown_outputs |
 |---|---|---|
 | `signoff sim signoff/dartcol.toml seq_tb --corner tt` | 0 | 0 |
-| the same, in a copy with the planted transfer-window fault | 11 | 0 |
+| the same, in a copy with the planted transfer-window fault | 12 | 0 |
 
-The first run sampled 10 lines and made 53861 reset checks. The planted fault
+The first run sampled 11 lines and made 53861 reset checks. The planted fault
 (`tests/faults/seq_tx_window.patch`) ends tx at count 46, and the testbench counts one wrong tx
-bit in each of the 11 lines that reach count 45.
+bit in each of the 12 lines that reach count 45.
