@@ -86,11 +86,14 @@ print lit1_step_mv lit1_sample_mv lit13_step_mv lit13_sample_mv
 * slice power per column over the dark line
 let xt_from = -1
 let xt_to = -1
-meas tran xt_from when v(rs)=$&half rise=2 td=100n
-meas tran xt_to when v(rs)=$&half rise=3 td=100n
+* line 1, from its count 1 to the next line's, each 36 counts after the line before opens shs
+meas tran xt_from when v(shs)=$&half fall=1 td=100n
+meas tran xt_to when v(shs)=$&half fall=2 td=100n
 if xt_from < 0 or xt_to < 0
   echo "crosstalk_error no dark line for the power"
 else
+  let xt_from = xt_from + 360n
+  let xt_to = xt_to + 360n
   meas tran xt_current avg i(vsupply) from=$&xt_from to=$&xt_to
   let p_column_uw = -1e6 * xt_current * xt_vdd / 4
   print p_column_uw

@@ -48,13 +48,16 @@ meas tran headroom_vdd find v(vdd) at=1u
 let half = headroom_vdd / 2
 let tshr = -1
 let tshs = -1
-let trs = -1
+let tshsr = -1
 meas tran tshr when v(shr)=$&half fall=5 td=100n
 meas tran tshs when v(shs)=$&half fall=5 td=100n
-meas tran trs when v(rs)=$&half rise=5 td=100n
-if tshr < 0 or tshs < 0 or trs < 0
-  echo "headroom_error the full-scale line has no shr, shs or rs edge"
+meas tran tshsr when v(shs)=$&half rise=5 td=100n
+if tshr < 0 or tshs < 0 or tshsr < 0
+  echo "headroom_error the full-scale line has no shr or shs edge"
 end
+
+* the line's count 1, 19 counts before shs rises (rs also drops in the idle refresh)
+let trs = tshsr - 190n
 
 * column levels and load margin on the full-scale line
 meas tran col_reset_v find v(col) at=$&tshr

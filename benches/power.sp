@@ -17,7 +17,7 @@ foreach cell $driver_cells
   set driver_pfet = ( $driver_pfet {$cell}.xm1 {$cell}.xm3 )
 end
 
-save i(vsupply) v(vdd) v(rs)
+save i(vsupply) v(vdd) v(shs)
 foreach dev $bias_pfet $driver_pfet
   save @m.xcolumn.{$dev}.msky130_fd_pr__pfet_01v8[id]
 end
@@ -35,11 +35,15 @@ meas tran power_vdd find v(vdd) at=1u
 let half = power_vdd / 2
 let power_from = -1
 let power_to = -1
-meas tran power_from when v(rs)=$&half rise=2 td=100n
-meas tran power_to when v(rs)=$&half rise=4 td=100n
+* From count 1 of line 1 to count 1 of line 3, each 36 counts after the line before opens shs
+* (rs also drops in the sequencer's idle refresh, so its edges are not counted)
+meas tran power_from when v(shs)=$&half fall=1 td=100n
+meas tran power_to when v(shs)=$&half fall=3 td=100n
 if power_from < 0 or power_to < 0
   echo "power_error missing line"
 else
+  let power_from = power_from + 360n
+  let power_to = power_to + 360n
   meas tran power_current avg i(vsupply) from=$&power_from to=$&power_to
   let p_uw = -1e6 * power_current * power_vdd
   print p_uw

@@ -24,14 +24,17 @@ tran 0.1n 8.95u 0 0.2n
 meas tran settle_vdd find v(vdd) at=1u
 let half = settle_vdd / 2
 
-let settle_trs = -1
+let settle_tshsr = -1
 let settle_ttx = -1
 let settle_tshs = -1
 let settle_ttxfall = -1
-meas tran settle_trs when v(rs)=$&half rise=7 td=100n
+* Line 6 is found by its shs edges, since rs also drops in the sequencer's idle refresh. Its
+* count 1 is 19 counts before shs rises.
+meas tran settle_tshsr when v(shs)=$&half rise=7 td=100n
 meas tran settle_ttx when v(xcolumn.tx_line)=$&half rise=7 td=100n
 meas tran settle_ttxfall when v(xcolumn.tx_line)=$&half fall=7 td=100n
 meas tran settle_tshs when v(shs)=$&half fall=7 td=100n
+let settle_trs = settle_tshsr - 190n
 let settle_t85 = settle_trs + 840n
 let settle_t98 = settle_trs + 970n
 
@@ -44,7 +47,7 @@ let fd_kick_mv = 1000 * (fd_after - fd_before)
 meas tran settle_light find v(light) at=$&settle_ttx
 print fd_kick_mv
 
-if settle_trs < 0 or settle_ttx < 0 or settle_tshs < 0 or settle_ttxfall < 0
+if settle_tshsr < 0 or settle_ttx < 0 or settle_tshs < 0 or settle_ttxfall < 0
   echo "settle_error missing edge"
 else
   echo "settle_marks $&settle_ttx $&settle_tshs $&settle_t85 $&settle_t98 $&settle_ttxfall"

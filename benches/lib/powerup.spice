@@ -78,8 +78,9 @@ else
   let sample = v(outp) - v(outn)
   meas tran sample_first find sample at=$&hold_first
   meas tran sample_third find sample at=$&hold_third
-  meas tran first_line_us when v(rs)=$&half rise=1 td=$&released
-  let first_line_us = (first_line_us - released) * 1e6
+* the first line's count 1, 19 counts before its shs rises (rs also drops in the idle refresh)
+  meas tran first_line_us when v(shs)=$&half rise=1 td=$&released
+  let first_line_us = (first_line_us - 190n - released) * 1e6
   let cm_error_mv = 1000 * abs(powerup_cm_first - powerup_cm_third)
   let cm_offset_mv = 1000 * powerup_cm_third
   let sample_third_mv = 1000 * sample_third
