@@ -397,8 +397,8 @@ pass, and the row that shows it stands in ``signoff/pending``.
        that node near 0.05 fF. Ten attempts are recorded (note on lag after an overexposed
        line). Open, in ``signoff/pending``.
    * - R35
-     - After a second's idle at ss_hot the first line read 2.1 % low: rs and rst held high let
-       the drivers' boost leak below VDD.
+     - After a second's idle at ss_hot the first line read 2.1 % low: the held drivers' boost
+       leaked below VDD.
      - high
-     - The sequencer refreshes both drivers every 100 idle counts.
-     - ``idle`` bench, rows idle_first_line and idle_first_line_ff_hot_low: met.
+     - Sequencer refreshes both drivers every 100 idle counts.
+     - ``idle`` bench: 0.00003 and 0.00007 % (CI run 67b9956), met.

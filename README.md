@@ -59,16 +59,12 @@ in `doc/sequencer.md` and `doc/sequencer-flow.md`, and the slice in `doc/slice4.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit efa4c7f on
-2026-12-26, which took 16 min 20 s on 8 cores and runs `signoff run` on every configuration in
-`signoff/`. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.7 V, 85 C), ss_cold (ss, 1.7 V,
--20 C) and ff_cold (ff, 1.9 V, -20 C). "Extracted core" means the column with the drawn OTA, CMFB
-and capacitor array simulated from their extracted netlists (capacitance only) and the other
-blocks from their schematics with estimated wire loads. Two later clean-clone runs of 2dd2f8c,
-which makes the slice's gate filter a leaf cell of its own, gave every figure the same; they took
-31 min 0 s and 26 min 54 s on the same machine, where every bench ran about twice as long (user
-time 179 and 165 minutes against 102), so the machine's speed, not the work, set their length.
-The margin is the worst corner's distance
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 67b9956 on
+2026-12-26, which took 27 min 7 s on 8 cores (user time 185 minutes) and runs `signoff run` on
+every configuration in `signoff/`. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.7 V, 85 C),
+ss_cold (ss, 1.7 V, -20 C) and ff_cold (ff, 1.9 V, -20 C). "Extracted core" means the column with
+the drawn OTA, CMFB and capacitor array simulated from their extracted netlists (capacitance only)
+and the other blocks from their schematics with estimated wire loads. The margin is the worst corner's distance
 to the limit, and in brackets as a share of the limit; a row with less than about 5 % to spare is
 marked "just met", because a small change can lose it. The datasheet (`doc/datasheet.md`) gives
 the same figures with the command behind each, and the curves.
@@ -77,43 +73,45 @@ the same figures with the command behind each, and the curves.
 |---|---|---|---|---|---|
 | function_g1_typ, function_g4_typ | at least 16 levels | 16 at tt | all 16 levels read | extracted core | met |
 | function_g1, function_g4 | at least 16 levels | 16 at every corner | all 16 levels read | extracted core | met |
-| settle | at most 200 ns | 116.07 ns at ss_hot (80.16 to 116.07) | 83.9 ns (42 %) | extracted core | met |
-| settle_stretch | at most 120 ns | 116.07 ns at ss_hot (80.16 to 116.07) | 3.9 ns (3.3 %) | extracted core | stretch, met, just met |
+| settle | at most 200 ns | 116.12 ns at ss_hot (80.24 to 116.12) | 83.9 ns (42 %) | extracted core | met |
+| settle_stretch | at most 120 ns | 116.12 ns at ss_hot (80.24 to 116.12) | 3.9 ns (3.2 %) | extracted core | stretch, met, just met |
 | ota_gain | at least 60 dB | 62.44 dB at ss_hot (62.44 to 63.50) | 2.44 dB (4.1 %) | extracted core | met, just met |
 | loop_pm_g1 | at least 60 deg | 78.66 deg at ss_cold (78.66 to 83.47) | 18.7 deg (31 %) | extracted core | met |
 | loop_pm_g4 | at least 60 deg | 87.66 deg at ss_cold (87.66 to 88.80) | 27.7 deg (46 %) | extracted core | met |
 | loop_pm_reset | at least 60 deg | 78.13 deg at ss_cold (78.13 to 80.83) | 18.1 deg (30 %) | extracted core | met |
 | cmfb_pm | at least 45 deg | 89.92 deg at ss_hot (89.92 to 94.96) | 44.9 deg (100 %) | extracted core | met |
-| offset_g1 | sigma at most 1 mV | 0.173 mV, 30 samples at tt (mean -0.410 mV) | 0.83 mV (83 %) | extracted core | met |
-| offset_g4 | sigma at most 1 mV | 0.112 mV, 30 samples at tt (mean -0.406 mV) | 0.89 mV (89 %) | extracted core | met |
+| offset_g1 | sigma at most 1 mV | 0.178 mV, 30 samples at tt (mean -0.406 mV) | 0.82 mV (82 %) | extracted core | met |
+| offset_g4 | sigma at most 1 mV | 0.117 mV, 30 samples at tt (mean -0.398 mV) | 0.88 mV (88 %) | extracted core | met |
 | read_noise | at most 300 uV | 271.62 uV at tt, an estimate from .noise and sampled kT/C | 28.4 uV (9.5 %) | extracted core | met |
 | read_noise_stretch | at most 200 uV | 271.62 uV at tt | -71.6 uV | extracted core | stretch, missed (analysis and attempts in `doc/notes/read-noise-stretch.md`) |
-| inl_g1 | at most 0.5 % | 0.049 % at ff_cold (0.021 to 0.049) | 0.45 % (90 %) | extracted core | met |
-| inl_g4 | at most 0.5 % | 0.140 % at ff_cold (0.049 to 0.140) | 0.36 % (72 %) | extracted core | met |
+| inl_g1 | at most 0.5 % | 0.069 % at ff_cold (0.025 to 0.069) | 0.43 % (86 %) | extracted core | met |
+| inl_g4 | at most 0.5 % | 0.153 % at ff_cold (0.044 to 0.153) | 0.35 % (69 %) | extracted core | met |
 | power | at most 500 uW | 491.6 uW at tt | 8.4 uW (1.7 %) | extracted core | met, just met |
 | startup | at most 5 us | 0.846 us at ss_cold (0 to 0.846) | 4.15 us (83 %) | schematic (bias) | met |
-| model_agree | at most 2 mV | 0.163 mV at tt (0.088 to 0.163), larger of gains 1 and 4 | 1.84 mV (92 %) | model against extracted core | met |
+| model_agree | at most 2 mV | 0.180 mV at ff_cold (0.087 to 0.180), larger of gains 1 and 4 | 1.82 mV (91 %) | model against extracted core | met |
 | seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | | RTL | met |
 | seq_route | 0 | 0 violations | | routed sequencer | met |
-| seq_setup_slow, seq_hold_slow | at least 0 ns | 3.847 and 0.373 ns | 0.373 ns of hold | routed sequencer | met |
-| seq_setup_fast, seq_hold_fast | at least 0 ns | 6.062 and 0.255 ns | 0.255 ns of hold | routed sequencer | met |
+| seq_setup_slow, seq_hold_slow | at least 0 ns | 3.084 and 0.449 ns | 0.449 ns of hold | routed sequencer | met |
+| seq_setup_fast, seq_hold_fast | at least 0 ns | 5.813 and 0.251 ns | 0.251 ns of hold | routed sequencer | met |
 | switch_ron (own) | at most 4 kOhm | 2.834 kOhm at ss_cold | 1.17 kOhm (29 %) | schematic | met |
-| first_line_cm_low (own) | at most 10 mV | 5.473 mV at ss_cold (1.333 to 5.473) | 4.53 mV (45 %) | extracted core | met |
-| first_line_cm_high (own) | at most 10 mV | 5.974 mV at ss_cold (3.187 to 5.974) | 4.03 mV (40 %) | extracted core | met |
-| first_line_sample (own) | at most 0.1 % | 1.526 % at ss_hot (0.021 at tt to 1.526) | -1.43 % | extracted core | missed at ss_hot, ss_cold and ff_cold, in `signoff/pending` |
-| first_line_readout (own) | at most 0.1 % | 0.044 % at ff_cold (0.018 to 0.044) | 0.056 % (56 %) | extracted core | met |
+| first_line_cm_low (own) | at most 10 mV | 5.589 mV at ss_cold (2.689 to 5.589) | 4.41 mV (44 %) | extracted core | met |
+| first_line_cm_high (own) | at most 10 mV | 5.765 mV at ss_cold (1.780 to 5.765) | 4.24 mV (42 %) | extracted core | met |
+| first_line_sample (own) | at most 0.1 % | 1.466 % at ff_cold (0.010 at tt to 1.466) | -1.37 % | extracted core | missed at ss_hot, ss_cold and ff_cold, in `signoff/pending` |
+| first_line_readout (own) | at most 0.1 % | 0.051 % at ff_cold (0.032 to 0.051) | 0.049 % (49 %) | extracted core | met |
+| idle_first_line (own) | at most 0.1 % | 0.00003 % at ss_hot, first line after a long idle against one after 100 ns | 0.1 % (100 %) | extracted core | met |
+| idle_first_line_ff_hot_low (own) | at most 0.1 % | 0.00007 % at ff, 1.7 V, 85 C | 0.1 % (100 %) | extracted core | met |
 | colload_headroom (own) | at least 0.1 V | 0.302 V at ss_hot (0.302 to 0.635) | 0.20 V | extracted core | met |
 | tail_headroom (own) | at least 0.1 V | 0.303 V at ss_cold (0.303 to 0.594) | 0.20 V | extracted core | met |
-| gate_oxide (own) | at most 1.95 V | 1.924 V at ff_cold (1.728 to 1.924) | 26 mV (1.3 %) | extracted core | met, just met |
+| gate_oxide (own) | at most 1.95 V | 1.925 V at ff_cold (1.731 to 1.925) | 25 mV (1.3 %) | extracted core | met, just met |
 | supply_step (own) | at most 0.2 V/V | 0.134 V/V at ff_cold (0.104 to 0.134) | 0.066 V/V (33 %) | extracted core | met |
-| function_g4_ff_hot_low, inl_g4_ff_hot_low (own) | 16 levels, 0.5 % | 16 levels, 0.150 % at ff, 1.7 V, 85 C | 0.35 % (70 %) | extracted core | met |
-| model_gain_g1 (own) | 0.98 to 1.02 | 1.0109 at ff_cold (0.9969 to 1.0109) | 0.009 (0.9 %) | model fit on the extracted amplifier | met, just met |
-| model_gain_g4 (own) | 3.92 to 4.08 | 3.9685 at ss_cold (3.9685 to 4.0270) | 0.049 (1.2 %) | model fit on the extracted amplifier | met, just met |
+| function_g4_ff_hot_low, inl_g4_ff_hot_low (own) | 16 levels, 0.5 % | 16 levels, 0.147 % at ff, 1.7 V, 85 C | 0.35 % (71 %) | extracted core | met |
+| model_gain_g1 (own) | 0.98 to 1.02 | 1.0110 at ff_cold (0.9969 to 1.0110) | 0.009 (0.9 %) | model fit on the extracted amplifier | met, just met |
+| model_gain_g4 (own) | 3.92 to 4.08 | 3.9685 at ss_cold (3.9685 to 4.0269) | 0.049 (1.2 %) | model fit on the extracted amplifier | met, just met |
 | vocm_loop_pm (own) | at least 60 deg | 89.99 deg at ff_cold (89.99 to 90.63) | 30.0 deg (50 %) | schematic (vocm buffer) | met |
-| crosstalk (own) | at most 200 uV | 14.05 uV at ss_hot | 186 uV (93 %) | slice, extracted core | met |
+| crosstalk (own) | at most 200 uV | 12.85 uV at ss_hot | 187 uV (94 %) | slice, extracted core | met |
 | startup_slice (own) | at most 5 us | 3.333 us at ss_cold (0.847 to 3.333) | 1.67 us (33 %) | schematic (bias), four columns' loads | met |
-| lag (own) | at most 0.1 % | 3.603 % at ss_hot (3.383 to 3.603) | -3.50 % | extracted core | missed, in `signoff/pending` |
-| repeatability (own) | at most 0.5 mV | 20.08 mV at ss_hot (16.39 to 20.08) | -19.6 mV | extracted core | missed, in `signoff/pending` |
+| lag (own) | at most 0.1 % | 3.603 % at ss_hot (3.384 to 3.603) | -3.50 % | extracted core | missed, in `signoff/pending` |
+| repeatability (own) | at most 0.5 mV | 20.08 mV at ss_hot (16.87 to 20.08) | -19.6 mV | extracted core | missed, in `signoff/pending` |
 | ota_block_gain (own, `signoff/ota.toml`) | at least 60 dB | 62.03 dB at ff_cold (62.03 to 64.97) | 2.03 dB (3.4 %) | layout | met, just met |
 | cmfb_sense_gain (own, `signoff/cmfb.toml`) | at least 0.845 | 0.898 at ff_cold (0.898 to 0.934) | 0.053 (6.2 %) | layout | met |
 | array_gain_error (own, `signoff/caparray.toml`) | at most 0.3 % | 0.193 % at ff_cold (0.150 to 0.193) | 0.107 % (36 %) | layout | met |
@@ -125,9 +123,9 @@ that the bias lines gave back for settle_stretch (note on the settle stretch row
 
 All five planted faults were caught in the same run: the start-up device tied off fails startup,
 a pixel-side array unit wired to the reference side fails LVS, a transfer pulse one count long
-fails seq_bench (11 failures), the reference side's gain units left out at gain 1 fail
-model_gain_g1 (1.418 to 1.434), and the bias cell's fast-start switch left open fails
-first_line_readout (0.311 to 0.357 %). The three drawn cells' configurations end SIGNOFF PASS. The
+fails seq_bench (12 failures), the reference side's gain units left out at gain 1 fail
+model_gain_g1 (1.418 to 1.438), and the bias cell's fast-start switch left open fails
+first_line_readout (0.300 to 0.356 %). The three drawn cells' configurations end SIGNOFF PASS. The
 column's ends SIGNOFF OPEN, which is not a sign-off: what failed (lag, repeatability and
 first_line_sample) is in `signoff/pending`, with the figures, causes and attempts.
 
@@ -158,8 +156,9 @@ make test
 ```
 
 `.ci/run` installs what these need and then runs `make test`. The run of `.ci/run` behind the
-table above took 16 min 20 s on 8 cores (26 min 54 s and 31 min 0 s in the two runs of 2dd2f8c on
-a slower turn of the same machine), nearly all of it in `signoff run signoff/dartcol.toml`. While working, run one
+table above took 27 min 7 s on 8 cores, nearly all of it in `signoff run signoff/dartcol.toml`.
+The length follows the machine's speed: the same benches took 16 min 20 s (user time 102
+minutes, against 185 here) for commit efa4c7f, and 26 min 54 s and 31 min 0 s for 2dd2f8c. While working, run one
 bench at one corner, for example
 `signoff sim signoff/dartcol.toml settle --corner tt`.
 

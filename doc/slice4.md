@@ -118,18 +118,19 @@ corner.
 
 ## Results
 
-From the clean-clone CI run of efa4c7f (`.ci/run`), with the drawn OTA, CMFB and capacitor array
+From the clean-clone CI run of 67b9956 (`.ci/run`), with the drawn OTA, CMFB and capacitor array
 extracted and the other blocks from their schematics:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | startup_slice.t_start_us (at most 5) | 1.265 | 0.847 | 3.333 | 1.243 |
-| crosstalk.xtalk_uv (at most 200) | | 14.05 | | |
-| crosstalk.p_column_uw | | 368.8 | | |
+| crosstalk.xtalk_uv (at most 200) | | 12.85 | | |
+| crosstalk.p_column_uw | | 368.7 | | |
 
-At ss_hot the crosstalk bench gives 14.05 and 13.68 uV on the neighbours of the lit column 1
-(columns 0 and 2) and 13.83 uV on the far column 3, and 8.90 uV (column 0) and 8.68 uV (column 2,
-between two lit columns) with columns 1 and 3 lit. The lit columns step by 177.3 mV and sample
+At ss_hot the crosstalk bench gives 12.85 and 12.50 uV on the neighbours of the lit column 1
+(columns 0 and 2) and 12.63 uV on the far column 3, and 7.65 uV (column 0) and 7.45 uV (column 2,
+between two lit columns) with columns 1 and 3 lit. In the run of efa4c7f, before the sequencer
+refreshed the row drivers while idle, the same figures were 14.05, 13.68, 13.83, 8.90 and 8.68 uV. The lit columns step by 177.3 mV and sample
 705.2 mV. The far column moves as much as the neighbours, so what is left comes through the
 shared lines rather than the wires. In the clean-clone CI run of fe401bc, before the bias lines
 were mirrored at 1:7.5 to 1:15 and the column load went to 45 uA, the figure was 20.53 uV, the

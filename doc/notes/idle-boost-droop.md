@@ -36,14 +36,15 @@ the deck runs at 0.2 ns.
 
 ## Attempts
 
-Every figure is from `signoff sim signoff/dartcol.toml idle --corner ss_hot` and `--corner
-ff_cold --at vdd=1.7 --at temp=85`, with the sequencer of each attempt in a scratch copy.
+The figures of the first two lines are from `signoff sim signoff/dartcol.toml idle --corner
+ss_hot` and `--corner ff_cold --at vdd=1.7 --at temp=85`, with the sequencer of each attempt put
+in place for the run; the third is the clean-clone CI run of 67b9956.
 
 | Sequencer | ss_hot | ff, 1.7 V, 85 C |
 |---|---|---|
 | as it was (rs and rst held through the idle, rst low for four counts in the start-up wait) | 2.057 % | 1.025 % |
 | 1. every line drops rst for counts 1 to 4 and resets floating diffusion from count 5, idle held | 0.096 % | 0.110 % |
-| 2. rs and rst refreshed every 100 idle counts, a row start in the rst drop waits a count | 0.0000 % | 0.0001 % |
+| 2. rs and rst refreshed every 100 idle counts, a row start in the rst drop waits a count | 0.00003 % | 0.00007 % |
 
 The first attempt restores the reset driver's boost before it resets floating diffusion, which
 takes away the reset error, but the column still idles low, because the drooped row line and
@@ -70,3 +71,19 @@ the first-line deck at ff, 1.7 V, 85 C with the row start moved into a refresh (
 1.053 us), the line started 30 ns later, the reset line reached 2.796 V against 2.799 V, and
 floating diffusion reset to the same 1.6644 V. The sequencer's testbench has that case and
 counts a failure for rs or rst high through 100 idle counts.
+
+## The other benches
+
+The refresh adds an rs edge about 1 us into every column bench's idle. The settle, headroom,
+power and crosstalk benches and the power-up benches found their lines by counting rs rising
+edges from 100 ns, so in the clean-clone CI run of 2a3f725 the settle bench's post stopped with
+'marks out of order' at every corner and the others measured a line early. They now take the
+same instants from shs, which does not move while idle.
+
+The lines themselves are unchanged, and only the idle before the first one differs. In the
+clean-clone CI run of 67b9956 against that of efa4c7f, settle at ss_hot went from 116.07 to
+116.12 ns, first_line_readout at ff_cold from 0.044 to 0.051 %, crosstalk from 14.05 to 12.85
+uV, and inl_g1 from 0.049 to 0.069 % at ff_cold (from 0.021 to 0.049 % over the corners to 0.025
+to 0.069 %). The gain-1 residuals of that run are a line-to-line scatter of up to 0.21 mV with
+no curvature, about the size of the spike at the phase edges where the CDS benches read the
+column (note on the column edge spike); how the idle moves that scatter was not taken further.
