@@ -69,8 +69,8 @@ refresh neither line is held for more than 99 counts. rs falls while rst is high
 only while rs is high, so floating diffusion is never left floating with its row deselected.
 
 rst_n puts the phases in this idle state at once, with gsel low (gain 4), and restarts the
-start-up wait. After rst_n is released the sequencer ignores row starts until 40 idle refreshes
-have run, which is 160 counts (1.6 µs). A row start sampled on the 160th rising clock edge after
+start-up wait. After rst_n is released the sequencer ignores row starts until 40 idle CMFB
+refreshes have run, which is 160 counts (1.6 µs). A row start sampled on the 160th rising clock edge after
 the release is the first one accepted. Note that count 0 of that line takes the place of the 40th
 idle cm2 pulse, so 40 cm1 pulses and 39 cm2 pulses precede it.
 
