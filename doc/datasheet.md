@@ -115,9 +115,9 @@ Rows of our own:
 | first_line_cm_low | at most 10 mV | 5.589 mV at ss_cold (2.689 to 5.589) | 4.41 mV | extracted core | powerup_low |
 | first_line_cm_high | at most 10 mV | 5.765 mV at ss_cold (1.780 to 5.765) | 4.24 mV | extracted core | powerup_high |
 | first_line_sample | at most 0.1 % | missed, 1.466 % at ff_cold (0.010 % at tt, 1.424 % at ss_hot, 1.090 % at ss_cold) | -1.37 % | extracted core | powerup_low |
-| first_line_readout | at most 0.1 % | 0.051 % at ff_cold (0.032 to 0.051) | 0.049 % |
+| first_line_readout | at most 0.1 % | 0.051 % at ff_cold (0.032 to 0.051) | 0.049 % | extracted core | powerup_low |
 | idle_first_line | at most 0.1 % | 0.00003 % at ss_hot, the first line after a long idle against the same line after 100 ns of idle | 0.1 % | extracted core | idle |
-| idle_first_line_ff_hot_low | at most 0.1 % | 0.00007 % at ff, 1.7 V, 85 C | 0.1 % | extracted core | idle | extracted core | powerup_low |
+| idle_first_line_ff_hot_low | at most 0.1 % | 0.00007 % at ff, 1.7 V, 85 C | 0.1 % | extracted core | idle |
 | colload_headroom | at least 0.1 V | 0.302 V at ss_hot (0.302 to 0.635) | 0.20 V | extracted core | headroom |
 | tail_headroom | at least 0.1 V | 0.303 V at ss_cold (0.303 to 0.594) | 0.20 V | extracted core | headroom |
 | gate_oxide | at most 1.95 V | 1.925 V at ff_cold (1.731 to 1.925) | 25 mV | extracted core | headroom |
@@ -328,7 +328,11 @@ is in `signoff/pending`.
   from the photodiode bench model's transfer-gate source, an n+ junction that ends each transfer
   in the gate's subthreshold tail and keeps what the last line's photocurrent left on it. Ten
   attempts are recorded in `doc/notes/lag-after-overexposure.md`. tx high for two counts, which
-  settle_stretch needed, about doubled both (`doc/notes/tx-two-counts.md`).
+  settle_stretch needed, about doubled both (`doc/notes/tx-two-counts.md`). The lag and repeat
+  benches also change their light at typed instants (x.371 us) that fall 8.3 ns after tx closes
+  with two counts, so each line collects 8.3 ns of the line before's light: about 1.7 % of full
+  scale in the dark line after the twice-full-scale one, by the photodiode model's charge rate.
+  No run has yet separated that share from the figures above.
 - The first line after an unpowered start reads within 0.1 % at tt, but 1.1 to 1.5 % off at the
   other corners, from the same node's starting level; the readout's own part is within 0.051 %
   (`doc/notes/first-line-boot-capacitor.md`).
