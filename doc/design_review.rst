@@ -7,7 +7,7 @@ cases (R12 to R14), and a review of the first transistor-level column, which rer
 bench with inner nodes saved and took it through the crossings of the specification's ranges, added
 R15 to R22, and the work on the model, the slice and CI time added R23 to R25. The review of the
 landings that put the OTA, CMFB and capacitor array into every column bench added R26 to R31, and
-the stretch rows and the photodiode model added R32 to R34, and the idle between frames added R35. The statuses of R1 to R14 give the run of 8c8da1f, from before the pixel, the OTA and
+the stretch rows and the photodiode model added R32 to R34, the idle between frames added R35, and a reading of the start-up text added R36. The statuses of R1 to R14 give the run of 8c8da1f, from before the pixel, the OTA and
 the core changed; the README's results table gives every row's figure from the latest run. Each finding below is kept with the test or run in this repository that covers
 it, and its status in the first transistor-level cut. "Open" means the case is not yet shown to
 pass, and the row that shows it stands in ``signoff/pending``.
@@ -335,9 +335,9 @@ pass, and the row that shows it stands in ``signoff/pending``.
      - The sequencer drops rst for four counts in the start-up wait, so the boot capacitor is
        charged before the first line. The power-up benches start unpowered, with rst_n held low
        for 5 us after the supply, the time the specification's start-up row gives the bias. The
-       bias cell shorts the column load's gate filter while rst_n is low (M54), so the load
-       current is settled when the lines start; without it vbcol was 37 mV short of its diode on
-       the third line. The benches' light starts one line time before the first transfer ends,
+       bias cell shorts the column load's gate filter while rst_n is low (M54), so the filter
+       starts from its diode's level; without it vbcol was 37 mV short of its diode on the
+       third line. The benches' light starts one line time before the first transfer ends,
        and the photodiode model's transfer-gate source at its resting level at tt (note on the
        first line after an unpowered start).
      - powerup_low and powerup_high at every corner, clean-clone CI run of efa4c7f. Row
@@ -402,3 +402,9 @@ pass, and the row that shows it stands in ``signoff/pending``.
      - high
      - Sequencer refreshes both drivers every 100 idle counts.
      - ``idle`` bench: 0.00003 and 0.00007 % (CI run 67b9956), met.
+   * - R36
+     - The datasheet and column netlist said rst_n leaves the load current settled; the
+       column's lift after the release kicks the gate filter, which drifts for tens of us.
+     - low
+     - Both now say so.
+     - Documents; scratch run in the commit message.

@@ -1,6 +1,9 @@
 * Dartcol column: bias, pixel with its drivers, column load and column amplifier
 * rst_n is the sequencer's reset input: while it is low the bias cell shorts the column load's
-* gate filter, so the load current is settled when the first line starts.
+* gate filter, so the filter starts from the load's diode level. After power-up the row
+* drivers' refresh just after the release lifts the column from the level it holds with the
+* drivers unboosted and kicks the filter, so the load current and the column drift for some
+* tens of microseconds after it.
 .subckt dartcol vdd vss pd vref rs rst tx shr cfr gsel shs cm1 cm2 outp outn col rst_n
 
 xbias vdd vss vbp vbpc vbn vbnc vbcm vbcol vtap pb nb rst_n bias

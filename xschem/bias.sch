@@ -1059,7 +1059,7 @@ start (rst_n 5 us after the supply) and the load
 current grew from line to line. M52 and M53 are
 a minimum inverter from rst_n. M54 is minimum
 size, so its charge on opening is small against
-C7. From the first line on vbcol sits about 4 mV
-above the diode (the opening and the column's own
-swing through colload), against 37 mV below it
-without the switch, and M51 holds it as before.} 2400 1120 0 0 0.2 0.2 {}
+C7. The column's lift after the release kicks
+vbcol a few mV above the diode through colload,
+and it drifts back through M51 over some tens of
+us, against 37 mV below it without the switch.} 2400 1120 0 0 0.2 0.2 {}

@@ -25,7 +25,7 @@ carries the records that are too long for the transistors.
 | rs, rst, tx, shr, cfr, gsel, shs, cm1, cm2 | input | rail to rail | phases from the sequencer |
 | outp, outn | output | vocm ± 0.42 V, vocm = 0.456 VDD | differential output into the ADC sampling capacitors (0.5 pF each) |
 | col | inout | | column line, where the array and its wire hang |
-| rst_n | input | rail to rail | the sequencer's reset, active low; while it is low the bias cell shorts the column load's gate filter, so the load current is settled when the first line starts. Hold it low for at least 5 us after the supply is up |
+| rst_n | input | rail to rail | the sequencer's reset, active low; while it is low the bias cell shorts the column load's gate filter, so the filter starts from the load's diode level. After power-up the row drivers' refresh just after the release lifts the column from the level it holds with the drivers unboosted and kicks the filter, so the load current and the column drift for some tens of microseconds after it. Hold it low for at least 5 us after the supply is up |
 
 The sequencer (`rtl/sequencer.sv`) has the inputs clk (100 MHz), rst_n, row_start (one clock
 wide) and gain4 (sampled with the row start), and drives the nine phases as one registered
