@@ -11,7 +11,7 @@ to VDD and out starts at vss, so out settles at (2 Cb + Cboot) VDD /
 over the cap corners and out sits 0.43 to 0.44 V above VDD at every corner.
 That lifts row select clear of the follower near a VDD reset and keeps the
 row-select oxide under 1.95 V with the column at its floor. Held high, the
-boost leaks away through the pull-down, so the sequencer drops in for one
+boost leaks away through the pull-down, so the sequencer drops its input for one
 count in every 100 while idle.} -120 -360 0 0 0.25 0.25 {}
 T {input inverter} -120 110 0 0 0.2 0.2 {}
 T {kick driver} 160 110 0 0 0.2 0.2 {}
